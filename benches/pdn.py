@@ -1,0 +1,56 @@
+"""Figures of the pdn bench from the AC sweeps that benches/pdn.spice wrote (pdn_<mode>_<L>.dat).
+
+For each mode (rails, ties) and package inductance: the peak |Z| (ohm), its frequency (MHz) and its Q, the peak
+frequency over the width where |Z| stays above peak / sqrt(2). A peak at either end of the sweep, or a width
+that runs off the sweep, is an error, not a figure.
+"""
+import math
+import os
+import measure as m
+
+INDUCTANCES = ["1n", "2n", "5n", "10n"]
+
+
+def peak(f, z):
+    i = max(range(len(z)), key=lambda j: z[j])
+    if i == 0 or i == len(z) - 1:
+        raise m.MeasureError(f"|Z| peaks at the sweep's end ({f[i]:.3e} Hz)")
+    thr = z[i] / math.sqrt(2)
+    lo = i
+    while lo > 0 and z[lo] > thr:
+        lo -= 1
+    hi = i
+    while hi < len(z) - 1 and z[hi] > thr:
+        hi += 1
+    if z[lo] > thr or z[hi] > thr:
+        raise m.MeasureError(f"|Z| stays above peak/sqrt(2) to the sweep's end around {f[i]:.3e} Hz")
+
+    def cross(a, b):
+        # the -3 dB point between grid points a and b, interpolated in log frequency
+        la, lb = math.log10(f[a]), math.log10(f[b])
+        return 10 ** (la + (thr - z[a]) * (lb - la) / (z[b] - z[a]))
+    return z[i], f[i], f[i] / (cross(hi - 1, hi) - cross(lo, lo + 1))
+
+
+def main():
+    d = os.environ["SIGNOFF_DIR"]
+    for mode, col in (("rails", "zr"), ("ties", "zt")):
+        worst_q, worst_z, f_hi = 0.0, 0.0, 0.0
+        for lp in INDUCTANCES:
+            w = m.read_wrdata(os.path.join(d, f"pdn_{mode}_{lp}.dat"), [col])
+            zpk, fpk, q = peak(w["time"], w[col])
+            tag = lp.replace("n", "nh")
+            m.emit(f"{mode}_zpk_{tag}_ohm", zpk)
+            m.emit(f"{mode}_fpk_{tag}_mhz", fpk / 1e6)
+            m.emit(f"{mode}_q_{tag}", q)
+            worst_q, worst_z = max(worst_q, q), max(worst_z, zpk)
+            if lp != "1n":
+                f_hi = max(f_hi, fpk)
+        m.emit(f"{mode}_q_max", worst_q)
+        m.emit(f"{mode}_zpk_max_ohm", worst_z)
+        if mode == "rails":
+            m.emit("rails_fpk_2to10nh_max_mhz", f_hi / 1e6)
+
+
+if __name__ == "__main__":
+    m.run(main)

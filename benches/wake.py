@@ -1,0 +1,60 @@
+"""Figures of the wake bench, from the waveforms that benches/wake.spice wrote (wake.dat).
+
+Run by sign-off after each run of the deck (post script), in the project's root, with SIGNOFF_DIR and
+SIGNOFF_VDD set. The head of benches/wake.spice says what each figure means.
+"""
+import os
+import measure as m
+
+GM_OVER_I = 8.0         # the current-setting devices' gm/I bound (design review R7), 1/V
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = m.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "wake.dat"),
+                      ["clk_out", "xdut.clk", "en", "xdut.bias_ok", "vvdd#branch", "vvnw#branch", "vdd", "vss",
+                       "xdut.pbias", "xdut.nbias", "xdut.iref", "xdut.xmirror.nbr"])
+    t = d["time"]
+    half = vdd / 2
+    en_rise = m.crossings(t, d["en"], half, True)
+    en_fall = m.crossings(t, d["en"], half, False)
+    if not en_rise or not en_fall:
+        raise m.MeasureError("EN has no edges")
+    t_en = en_rise[0]
+    # the bench's premise: BIAS_OK, held low in the operating point to clear the gate, high from 1 ns to EN
+    # (bias settled), and CLK parked until EN (clock_figures checks that)
+    if min(x for tt, x in zip(t, d["xdut.bias_ok"]) if 1e-9 <= tt <= t_en) < half:
+        raise m.MeasureError("BIAS_OK was not high from 1 ns to EN: the bias was not settled at the start")
+    c = m.clock_figures(t, d["xdut.clk"], d["clk_out"], vdd, t_en, en_fall[0])
+    t0, t1, period = c["t0"], c["t1"], c["period"]
+    isup = [a + b for a, b in zip(d["vvdd#branch"], d["vvnw#branch"])]
+    power = -vdd * m.mean_between(t, isup, t0, t1)
+    bias = -vdd * m.mean_between(t, isup, t_en - 4e-9, t_en)
+    # narrowest CLK_OUT high pulse over the first run and every stop and restart
+    orise = m.crossings(t, d["clk_out"], half, True)
+    ofall = m.crossings(t, d["clk_out"], half, False)
+    widths = []
+    for r in orise:
+        nxt = [f for f in ofall if f > r]
+        if not nxt:
+            raise m.MeasureError(f"CLK_OUT rose at {r:.4e} s and never fell")
+        widths.append(nxt[0] - r)
+    lag = m.bias_lag(t, d["vdd"], d["vss"], d["xdut.pbias"], d["xdut.iref"], d["xdut.nbias"],
+                     d["xdut.xmirror.nbr"], t0, t1, t_en - 4e-9, t_en)
+    rail = m.peak_to_peak(t, [a - b for a, b in zip(d["vdd"], d["vss"])], t0, t1)
+    m.emit("freq_mhz", 1e-6 / period)
+    m.emit("period_ps", period * 1e12)
+    m.emit("settle_error_pct", c["settle_error_pct"])
+    m.emit("first_out_edge", c["first_out_edge"], "{:d}")
+    m.emit("power_uw", power * 1e6)
+    m.emit("bias_uw", bias * 1e6)
+    m.emit("bias_share_pct", bias / power * 100)
+    m.emit("min_pulse_pct", min(widths) / (period / 2) * 100)
+    m.emit("pulses_checked", len(widths), "{:d}")
+    m.emit("stops", len(en_fall), "{:d}")
+    m.emit("bias_lag_pct", GM_OVER_I * max(abs(x) for x in lag) * 100)
+    m.emit("rail_mvpp", rail * 1e3)
+
+
+if __name__ == "__main__":
+    m.run(main)

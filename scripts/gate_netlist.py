@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Writes the leaf cell goltick_gate as SPICE from its Yosys netlist.
+
+    python3 scripts/gate_netlist.py build/gate/goltick_gate.json spice/goltick_gate.spice
+
+Reads the mapped netlist that synth/goltick_gate.tcl writes (Yosys JSON) and the
+.subckt lines of the kit's standard-cell SPICE, and connects every cell instance by
+pin name in the order of the kit's .subckt line (outputs, inputs, then VDD VSS).
+Yosys's own write_spice takes the Liberty's pin order, which differs.
+
+The subcircuit's pins are fixed by the project: CLK EN PD BIAS_OK RUN CLK_EN VDD VSS.
+The kit's cells are not included: a bench includes the kit's cell SPICE itself.
+Python 3 standard library only.
+"""
+
+import argparse
+import json
+import os
+import re
+import sys
+
+TOP = "goltick_gate"
+PINS = ["CLK", "EN", "PD", "BIAS_OK", "RUN", "CLK_EN"]  # then VDD VSS
+SUPPLIES = ["VDD", "VSS"]
+OUTPUTS = {"Q", "Q_N", "X", "Y", "Z", "L_HI", "L_LO", "GCLK"}  # the kit's output pin names
+RTL = "rtl/goltick_gate.sv"
+SYNTH = "synth/goltick_gate.tcl"
+ME = "scripts/gate_netlist.py"
+
+
+def kit_cells(path):
+    """Pin order and transistor count of each .subckt in the kit's cell SPICE."""
+    cells = {}
+    name = None
+    with open(path) as spice:
+        for line in spice:
+            words = line.split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                name = words[1]
+                cells[name] = {"pins": words[2:], "mos": 0}
+            elif key == ".ends":
+                name = None
+            elif name and key[0] in "mx":
+                cells[name]["mos"] += 1
+    return cells
+
+
+def spice_name(name):
+    """A SPICE-safe net name from a Yosys name such as count[0]."""
+    name = name.lstrip("\\")
+    name = re.sub(r"\[(\d+)\]", r"\1", name)
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("json", help="Yosys JSON netlist of goltick_gate")
+    ap.add_argument("out", help="SPICE file to write")
+    ap.add_argument(
+        "--cells",
+        default=os.path.join(
+            os.environ.get("PDK_ROOT", "/opt/pdk"),
+            "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        ),
+        help="the kit's standard-cell SPICE (default under $PDK_ROOT)",
+    )
+    args = ap.parse_args()
+
+    cells = kit_cells(args.cells)
+    with open(args.json) as f:
+        design = json.load(f)
+    creator = design.get("creator", "Yosys").split(" (")[0]
+    module = design["modules"][TOP]
+
+    # Ports: exactly the project's pins, one bit each.
+    names = {}  # bit -> net name
+    ports = module["ports"]
+    if sorted(p.upper() for p in ports) != sorted(PINS):
+        sys.exit("%s: ports %s, expected %s" % (ME, sorted(ports), PINS))
+    for port, info in ports.items():
+        if len(info["bits"]) != 1:
+            sys.exit("%s: port %s is not one bit" % (ME, port))
+        names[info["bits"][0]] = port.upper()
+
+    # Other nets: the RTL's own names where Yosys kept them, else n<bit>.
+    for net, info in sorted(module["netnames"].items()):
+        if info.get("hide_name"):
+            continue
+        for i, bit in enumerate(info["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                suffix = str(i) if len(info["bits"]) > 1 else ""
+                names[bit] = spice_name(net) + suffix
+
+    def net_of(bit):
+        if not isinstance(bit, int):
+            sys.exit("%s: constant %r left in the netlist (hilomap?)" % (ME, bit))
+        return names.setdefault(bit, "n%d" % bit)
+
+    # Instances, named after the RTL net they drive where there is one.
+    used = set()
+    lines = []
+    total_mos = 0
+    counts = {}
+    for cname, cell in sorted(module["cells"].items()):
+        ctype = cell["type"]
+        if ctype not in cells:
+            sys.exit("%s: cell %s has no subcircuit in %s" % (ME, ctype, args.cells))
+        conns = cell["connections"]
+        for pin, bits in conns.items():
+            if pin not in cells[ctype]["pins"] or len(bits) > 1:
+                sys.exit("%s: pin %s of %s (%s) does not match the kit's subcircuit" % (ME, pin, cname, ctype))
+        label = None
+        for pin, bits in sorted(conns.items()):
+            if pin in OUTPUTS and len(bits) == 1 and isinstance(bits[0], int):
+                net = names.get(bits[0])
+                if net and not re.fullmatch(r"n\d+", net):
+                    label = net.lower()
+                    break
+        if label is None:
+            label = ctype.replace("sg13g2_", "")
+        inst = "x" + label
+        k = 1
+        while inst in used:
+            k += 1
+            inst = "x%s_%d" % (label, k)
+        used.add(inst)
+        nodes = []
+        for pin in cells[ctype]["pins"]:
+            if pin in SUPPLIES:
+                nodes.append(pin)
+            elif pin in conns and conns[pin]:
+                nodes.append(net_of(conns[pin][0]))
+            elif pin in OUTPUTS:
+                nodes.append("nc_%s_%s" % (inst[1:], pin.lower()))  # output left open
+            else:
+                sys.exit("%s: input %s of %s (%s) is not connected" % (ME, pin, cname, ctype))
+        lines.append("%s %s %s" % (inst, " ".join(nodes), ctype))
+        total_mos += cells[ctype]["mos"]
+        counts[ctype] = counts.get(ctype, 0) + 1
+
+    with open(args.out, "w") as out:
+        out.write(
+            "* Generated file, do not edit: written by %s from the Yosys netlist %s,\n"
+            "* the mapping of %s by %s (%s) onto the kit's sg13g2_stdcell cells.\n"
+            % (ME, os.path.basename(args.json), RTL, SYNTH, creator)
+        )
+        out.write(
+            "* Pins connect by name in the order of the kit's cell SPICE .subckt lines.\n"
+            "* The kit's cells tie their wells to VDD and VSS (the gate is the exception\n"
+            "* to the tie rule). Include the kit's sg13g2_stdcell.spice beside this file.\n"
+        )
+        out.write("* %d cells, %d MOS:" % (sum(counts.values()), total_mos))
+        for ctype in sorted(counts):
+            out.write(" %s x%d" % (ctype.replace("sg13g2_", ""), counts[ctype]))
+        out.write("\n\n")
+        out.write(".subckt %s %s\n" % (TOP, " ".join(PINS + SUPPLIES)))
+        for line in lines:
+            out.write(line + "\n")
+        out.write(".ends %s\n" % TOP)
+    print("%s: %s, %d cells, %d MOS" % (ME, args.out, sum(counts.values()), total_mos))
+
+
+if __name__ == "__main__":
+    main()

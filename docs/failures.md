@@ -1,0 +1,83 @@
+# Design failures
+
+Each failure met while building Goltick, with its cause and its fix. Figures name the run or deck that made them.
+
+## Ring (goltick_ring)
+
+- **Frequency spread over the corners too wide for 350 to 650 MHz.** First cut: inverters at L = 0.13 um.
+  With the corner currents of goltick_vtoi (43.4 uA at ss, 50 uA at tt, 59.8 uA at ff) the ten corner-supply runs
+  spanned 364 to 615 MHz (ratio 1.69; ring bench with ideal unit diodes fed at those currents). Cause: with
+  strong inverters a stage's output starts to move once its input crosses the next inverter's threshold, so the
+  delay follows C x V_th / I and the MOS corners move it by about 1.39 at a fixed current, on top of rsil's 1.37.
+  Fix: inverters at L = 0.17 um and 2.6 um / 1.3 um, where part of each edge is the inverter's own overdrive:
+  378 to 579 MHz in the same bench (ratio 1.53), tt 488 MHz.
+- **The ring's start kicked the filtered bias.** Wake bench at tt on the first-cut mirror: V_SG on the filtered
+  PBIAS rose 1.38 mV within 20 ns of EN and then decayed with the filter's 2 us (bias_lag_pct 1.11 against the
+  wake budget's 0.5 %). Cause: parked starvers carry no current and sit in triode, running ones are saturated; the
+  change of their gate charge lands on the filter capacitor. Fix: filter capacitors 2.5 times larger (2000 um2
+  each) with 2.3 times less series resistance, corners kept at 69 to 80 kHz.
+
+## Supply decoupling (goltick_buffer)
+
+- **One damped branch could not hold the rails' Q under 2 from 1 to 10 nH.** With 57 to 90 pF of MIM, one
+  undamped part and one series-RC damper, the best found kept Q above 3 at 10 nH (a sweep of the package model in
+  Python, 0.2 ohm and L per pin). Cause: the damping resistance that suits 1 nH (about 6 ohm) is a third of what
+  suits 10 nH (about 19 ohm). Fix: two dampers, 44.7 pF behind 7.4 ohm and 43.4 pF behind 27 ohm, beside 1.4 pF
+  undamped; pdn bench at tt: Q 0.16 to 1.85 over 1 to 10 nH, 316 MHz at 2 nH.
+- **The dampers moved with temperature and corner.** The pdn bench over the five corners gave Q 2.7 at ff -40 C
+  with 10 nH pins (rails) and 2.15 (sources against ties). Cause: the damping resistors were rsil, +3100 ppm/K and
+  6.02 to 7.98 ohm/sq, so they spanned 0.68 to 1.38 of nominal. Fix: rppd dampers (+170 ppm/K, their contact
+  share not moved by the corners), re-sized for capacitors at +-10 % and resistors at +-11 %: 55.8 pF behind
+  6 ohm and 84.3 pF behind 30 ohm (141 pF in all). pdn bench, five corners: rails Q at most 1.48, 293 to 304 MHz at
+  2 nH.
+- **The source-to-tie dampers left Q at 1.9 at ff 95 C with 10 nH pins** (10.8 pF behind 35 ohm each). Fix: 16.3 pF
+  each: Q at most 1.25 over the five corners.
+
+## Benches
+
+- **The wake bench took 11 minutes at tt** (610 ns with gear integration at reltol 1e-4). Fix: trapezoidal
+  integration at the default tolerances, which gave the period of cycles 20 to 30 as 2035.5 ps against 2036.4 ps
+  in a third of the time (a 100 ns copy of the deck at tt), and seven EN phases over 441 ns instead of nine over
+  610 ns.
+- **The first wake post script read no column**: ngspice names wrdata columns v(node) and i(source). Fix: the
+  reader maps them to node and source#branch.
+- **The pdn deck's file names were taken as variables** (`$lp.dat` reads a variable lp.dat). Fix: `{$lp}.dat`.
+
+## Gate (goltick_gate)
+
+- Yosys's read_slang refuses a flop with two asynchronous controls (RUN is set by EN with BIAS_OK and cleared by
+  PD or BIAS_OK low). Fix: the flop is a small module read as a black box and mapped onto the kit's
+  sg13g2_sdfbbp_1.
+- The first netlist drew 55 uA while running (every flop's clock inverters toggling at 500 MHz). Fix: the kit's
+  clock gate in front of the count flops: 37 uA at tt (gate helper's transistor transient, ideal 500 MHz ring).
+- The stop path waited for the counter's clear. Fix: CLK_EN's data is DONE and RUN.
+- A static bench with no history sat metastable and drew 38 uA at tt. Fix: every bench starts from BIAS_OK held
+  low in the operating point or from PD high.
+
+## Mirror (goltick_mirror)
+
+- A cascode-gate sink mirrored from NBIAS had no headroom at ss -40 C 1.08 V. Fix: a weak-inversion NMOS pair
+  and a replica diode with a series rppd set the cascode gate.
+- The timer capacitor as an NMOS to VSS leaked enough at ff 95 C to hold its node near VDD. Fix: a PMOS capacitor
+  to VDD, discharged by a three-device NBIAS copy.
+- BIAS_OK rose after about one filter time constant (timer current too large). Fix: a stack of three 10 um long
+  devices and a larger timer capacitor.
+- Filter corners came out at 112 to 138 kHz (the MOS capacitors gave about 10.5 fF/um2, not full Cox). Fix:
+  larger capacitors and longer resistors.
+- Power-down current 179 nA at ff 95 C from a device with its drain clamped to VDD. Fix: PD-gated series switches.
+- The start-up device leaked 11 to 13 nA. Fix: a two-device stack driven by NOR(X, PD).
+- Start-up deadlock and a false BIAS_OK at ss 95 C 1.08 V with a harsh stand-in. Fix: a re-arm device, the timer
+  held by the start-up latch, a stronger start-up device and a later release.
+- Only 5.84 filter time constants before BIAS_OK at ff -40 C 1.08 V. Fix: timer capacitor 400 to 500 um2.
+
+## V-to-I converter (goltick_vtoi)
+
+- The PTAT share's NMOS sink at IREF cannot keep gm/I at most 8 /V at ss -40 C and stay saturated at ss 95 C
+  1.08 V at once (V(IREF) = VDD - V_SG of P_U). Kept gm/I 7.9; at ss 95 C 1.08 V it sits 4 mV inside triode,
+  costing about 1.6 % of the PTAT share there. Open: listed in signoff/pending.
+- A wider PMOS input pair in one finger raised V_SG (a width effect in the kit's model) and left the tail 1 mV of
+  margin. Fix: 16 um fingers at L = 0.5 um.
+- A 32 um input pair gave 8.3 dB of gain margin at ff -40 C. Fix: back to 16 um.
+- The pass device leaked about 0.5 uA into IREF in power-down at ff 95 C. Fix: a series switch (72 nA).
+- The tail's PD switch dropped 40 mV. Fix: 8 um wide (11 to 13 mV).
+- The start-up latch's running state with a dead core was a valid DC solution. Fix: a leaking restart device.
