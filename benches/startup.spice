@@ -21,13 +21,16 @@ vpd PD 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 ven EN 0 {vdd}
 xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
 cload CLK_OUT 0 200f
+* Time step at most 0.1 ns: as the ring and buffer start, just after BIAS_OK, the run stopped with 'timestep too
+* small' at the VDD package node with 1 ns at every corner and with 0.2 ns at ff 95 C (also with gear integration,
+* more iterations, or ideal damping resistors); 0.1 ns ran through at ff 95 C.
 * bench timer: rises 1 V in 250 ns once BIAS_OK is high; the run stops there (about 90 cycles at 350 MHz), or at
 * 60 us if BIAS_OK never rises (then benches/startup.py finds no BIAS_OK edge and fails)
 btmr 0 TMR i = v(xdut.bias_ok) > {vdd/2} ? 4u : 0
 ctmr TMR 0 1p
 rtmr TMR 0 1e12
 .save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(TMR)
-.tran 1n 60u
+.tran 0.1n 60u
 .control
 set num_threads=1
 stop when v(tmr) > 1

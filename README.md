@@ -29,7 +29,46 @@ and source supplies of the thesis *Contributions to Substrate Noise due to Suppl
 
 ## Results
 
-RESULTS_TABLE
+RUN_NAME. Every row is
+judged on the schematic: the ring and buffer are not drawn yet, so the rows that the specification sets on
+extracted transistors stand open in signoff/pending until they are. Worst is the worst figure over every run of
+the row (all ten corner-supply runs for `freq_corners`, `wake_cycle10` and `bounce_2nh`; ten fixed-seed samples
+for `freq_typ_mismatch`). The table is the sign-off tool's own (its spec/table.md), copied here.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Frequency at typical, untrimmed, extracted transistors | at least 460, at most 540 | 490.05 | MHz | tt | 490.05 | 490.05 | met on the schematic |
+| Frequency at typical, untrimmed, over a fixed-seed mismatch run | at least 460, at most 540 | 483.1 | MHz | tt sample 8 | 483.1 | 501.36 | met on the schematic |
+| Frequency at every corner and at both supply limits, untrimmed, extracted transistors | at least 350, at most 650 | 382.79 | MHz | ss_hot vdd=1.08 | 382.79 | 580.15 | met on the schematic |
+| Period within 2% of settled from the tenth cycle after enable, extracted transistors | at most 2 | 0.048373 | % | ff_cold vdd=1.32 | 0.0083581 | 0.048373 | met on the schematic |
+| Settled period on 2 nH package pins against ideal supply pins, extracted transistors | at most 20 | 1.2679 | ps | ss_cold vdd=1.32 | 0.10328 | 1.2679 | met on the schematic |
+| Running supply power, settled clock into 200 fF, transistors | at most 800 | 580.16 | uW | tt | 580.16 | 580.16 | met on the schematic |
+| Power-down current from every supply and tie pin at 95 C fast, transistors | at most 2 | 0.63446 | uA | ff_hot | 0.63446 | 0.63446 | met on the schematic |
+| Python model period against transistors | at most 3 |  | % |  |  |  | not measured |
+| Period disturbance with separate ties below strapped ties at 10 nH, extracted | at least 3 | 0.066952 | dB | tt | 0.066952 | 0.066952 | missed on the schematic (stretch) |
+| Phase noise estimate at 1 MHz offset, model | at most -90 |  | dBc/Hz |  |  |  | not measured (stretch) |
+| Narrowest CLK_OUT high pulse over a wake and EN stops at seven phases, share of the half-period (design review R2) | at least 90 | 95.659 | % | ss_cold vdd=1.32 | 95.659 | 98.565 | met on the schematic |
+| The first CLK edge that reaches CLK_OUT is the ninth after EN (the gate's rule) | at least 9, at most 9 | 9 | edge | tt vdd=1.08 | 9 | 9 | met on the schematic |
+| Bias change still to come after the settled window, as period error at gm/I 8 /V (second review, case 2; wake budget 0.5%) | at most 0.5 | 0.42124 | % | ff_hot vdd=1.32 | 0.19098 | 0.42124 | met on the schematic |
+| On-chip VDD-VSS peak to peak over the settled window at 2 nH pins (design review R5 budget) | at most 60 | 15.204 | mV | ff_cold vdd=1.32 | 6.681 | 15.204 | met on the schematic |
+| Bound on the period shift still to come from the bias filters after the bounce window (second review, case 2) | at most 5 | 0.46936 | ps | ss_hot vdd=1.08 | 0.032647 | 0.46936 | met on the schematic |
+| Phase margin of the V-to-I loop | at least 60 | 72.521 | deg | ff_hot | 72.521 | 91.905 | met on the schematic |
+| Q of the VDD-VSS loop against the package, 1 to 10 nH pins (design review R5) | at most 2 | 1.4789 |  | ff_hot | 1.3449 | 1.4789 | met on the schematic |
+| Resonance of the VDD-VSS loop below 360 MHz from 2 nH up (design review R5) | at most 360 | 303.74 | MHz | ff_cold | 293.43 | 303.74 | met on the schematic |
+| Q of the sources moving against their separately pinned ties, 1 to 10 nH pins (second review, case 1) | at most 2 | 1.2491 |  | ff_hot | 1.0025 | 1.2491 | met on the schematic |
+| PD falling with EN high: period within 2% of settled from the tenth cycle after BIAS_OK (design review R8) | at most 2 |  | % |  |  |  | not measured |
+| PD falling with EN high: no CLK_OUT pulse before BIAS_OK (mode table) | at most 0 |  | pulses |  |  |  | not measured |
+
+Beside the table, from the same run:
+
+- Frequency spread (design review R4): 382.8 MHz (ss 95 C, 1.08 V) to 580.2 MHz over the ten corner-supply runs,
+  a ratio of 1.52 against the plan's aim of 1.70; tt 490.1 MHz at 1.2 V; ten mismatch samples 483.1 to 501.4 MHz.
+- Power at tt: 580 uW, of which the bias takes 167 uW (29 %; wake bench, 4 ns before EN).
+- lsweep (docs/lsweep.csv, written by `make lsweep`): on the schematic, which has no substrate network yet, the
+  period disturbance with separate and with strapped ties both stay under 0.5 ps from 1 to 10 nH, inside the run's
+  own numerical noise (two identical copies in one deck differ by up to 0.1 ps), so `tie_gain_db` (0.07 dB at
+  10 nH) measures nothing yet; the substrate network is pending.
+
 
 ## Use
 

@@ -39,6 +39,12 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   integration at the default tolerances, which gave the period of cycles 20 to 30 as 2035.5 ps against 2036.4 ps
   in a third of the time (a 100 ns copy of the deck at tt), and seven EN phases over 441 ns instead of nine over
   610 ns.
+- **The startup bench stopped with 'timestep too small'** at the VDD package node (xpvdd.mid) as the ring started,
+  23.2 us into the run, at all five corners of the first whole sign-off run. The time step was allowed up to 1 ns,
+  so that the 23 us of bias start would be cheap; gear integration and a smooth bench timer failed at the same
+  point (tt). With 0.2 ns four corners ran, but ff 95 C stopped the same way 10 to 20 ns after BIAS_OK, also
+  with gear integration, with itl4 = 100 and with the rppd dampers swapped for ideal resistors. Fix: time step at
+  most 0.1 ns, which ran through at ff 95 C (about 20 minutes). The cause inside ngspice is not found.
 - **The first wake post script read no column**: ngspice names wrdata columns v(node) and i(source). Fix: the
   reader maps them to node and source#branch.
 - **The pdn deck's file names were taken as variables** (`$lp.dat` reads a variable lp.dat). Fix: `{$lp}.dat`.
