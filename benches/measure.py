@@ -93,11 +93,6 @@ def peak_to_peak(t, v, t0, t1):
     return max(seg) - min(seg)
 
 
-def cycle_edges(clk_rise, t_en):
-    """Rising edges of the ring's CLK after the EN edge: index k (1-based) is the k-th rising edge."""
-    return [t for t in clk_rise if t > t_en]
-
-
 def out_periods(out_rise, clk_edges):
     """Map each CLK_OUT rising edge to the index of the CLK rising edge that made it (the latest before it).
 

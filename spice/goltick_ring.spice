@@ -11,8 +11,8 @@
 *
 * Leg currents (tt, 1.2 V, settled bias):
 *   each PMOS starver and each NMOS starver: a copy of the bias units P_U / N_U, 50 uA when conducting
-*     (the stage draws it only while its node is being charged or discharged); ring core mean about 80 uA
-*     at 500 MHz (5 nodes x about 18 fF x about 0.9 V swing x 2 edges x f).
+*     (the stage draws it only while its node is being charged or discharged); ring core mean about 45 uA
+*     at 500 MHz, estimated as 5 nodes x about 15 fF x 1.2 V x f.
 *   tap, dummy taps and GCLK gate: unstarved CMOS, mean about 10 uA at 500 MHz.
 *   parked (RUN low) or PD: leakage only.
 *
@@ -22,6 +22,11 @@
 
 .subckt goltick_ring PBIAS NBIAS RUN PD CLK_EN CLK GCLK VDD VSS VNW VSUB
 .param wpi=2.6u wni=1.3u li=0.17u cw=1f
+* Inverter sizes: at L = 0.13 um a starved stage hands over once its input crosses the next inverter's
+* threshold, so the period follows V_th and the MOS corners moved it by 1.39 at a fixed current; at
+* L = 0.17 um part of each edge is the inverter's own overdrive. Ring bench with ideal unit diodes fed at
+* the vtoi's corner currents (43.4 / 50 / 59.8 uA): 378 to 579 MHz over the ten corner-supply runs
+* (488 MHz at tt) against 364 to 615 MHz at L = 0.13 um. Widths then set tt near the window's middle.
 
 * PD_B for the PMOS clamps: minimum inverter, static.
 xpdp PDB PD VDD VNW sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

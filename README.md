@@ -29,7 +29,8 @@ and source supplies of the thesis *Contributions to Substrate Noise due to Suppl
 
 ## Results
 
-RUN_NAME. Every row is
+From the whole sign-off run that `.ci/run` made on a clean clone of commit 1a926ed with ../shared beside it
+(2026-12-24, 8 cores, `signoff run signoff/goltick.toml -j 8`; later commits change comments and notes only). Every row is
 judged on the schematic: the ring and buffer are not drawn yet, so the rows that the specification sets on
 extracted transistors stand open in signoff/pending until they are. Worst is the worst figure over every run of
 the row (all ten corner-supply runs for `freq_corners`, `wake_cycle10` and `bounce_2nh`; ten fixed-seed samples

@@ -55,7 +55,7 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   PD or BIAS_OK low). Fix: the flop is a small module read as a black box and mapped onto the kit's
   sg13g2_sdfbbp_1.
 - The first netlist drew 55 uA while running (every flop's clock inverters toggling at 500 MHz). Fix: the kit's
-  clock gate in front of the count flops: 37 uA at tt (gate helper's transistor transient, ideal 500 MHz ring).
+  clock gate in front of the count flops: 37 uA at tt (a transistor transient of the gate's netlist driven by an ideal 500 MHz ring).
 - The stop path waited for the counter's clear. Fix: CLK_EN's data is DONE and RUN.
 - A static bench with no history sat metastable and drew 38 uA at tt. Fix: every bench starts from BIAS_OK held
   low in the operating point or from PD high.
@@ -80,7 +80,8 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 
 - The PTAT share's NMOS sink at IREF cannot keep gm/I at most 8 /V at ss -40 C and stay saturated at ss 95 C
   1.08 V at once (V(IREF) = VDD - V_SG of P_U). Kept gm/I 7.9; at ss 95 C 1.08 V it sits 4 mV inside triode,
-  costing about 1.6 % of the PTAT share there. Open: listed in signoff/pending.
+  costing about 1.6 % of the PTAT share there (operating points of goltick_vtoi on a stand-in mirror leg, plain ngspice). Still open; the plan asks for
+  the margin at ss -40 C only, where it holds (79 mV).
 - A wider PMOS input pair in one finger raised V_SG (a width effect in the kit's model) and left the tail 1 mV of
   margin. Fix: 16 um fingers at L = 0.5 um.
 - A 32 um input pair gave 8.3 dB of gain margin at ff -40 C. Fix: back to 16 um.
