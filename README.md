@@ -29,8 +29,10 @@ and source supplies of the thesis *Contributions to Substrate Noise due to Suppl
 
 ## Results
 
-From the whole sign-off run that `.ci/run` made on a clean clone of commit 1a926ed with ../shared beside it
-(2026-12-24, 8 cores, `signoff run signoff/goltick.toml -j 8`; later commits change comments and notes only). Every row is
+From the whole sign-off run that `.ci/run` made on a clean clone of commit 1a926ed with the locked table beside
+it (2026-12-24, 8 cores, `signoff run signoff/goltick.toml -j 8`, 41 minutes of simulation). That run ended in
+SIGNOFF FAIL for one reason only: a pending row for the schematic items, under which nothing failed; the row
+was replaced after it, and the whole run has not been repeated since. Later commits change comments and notes. Every row is
 judged on the schematic: the ring and buffer are not drawn yet, so the rows that the specification sets on
 extracted transistors stand open in signoff/pending until they are. Worst is the worst figure over every run of
 the row (all ten corner-supply runs for `freq_corners`, `wake_cycle10` and `bounce_2nh`; ten fixed-seed samples
@@ -57,8 +59,8 @@ for `freq_typ_mismatch`). The table is the sign-off tool's own (its spec/table.m
 | Q of the VDD-VSS loop against the package, 1 to 10 nH pins (design review R5) | at most 2 | 1.4789 |  | ff_hot | 1.3449 | 1.4789 | met on the schematic |
 | Resonance of the VDD-VSS loop below 360 MHz from 2 nH up (design review R5) | at most 360 | 303.74 | MHz | ff_cold | 293.43 | 303.74 | met on the schematic |
 | Q of the sources moving against their separately pinned ties, 1 to 10 nH pins (second review, case 1) | at most 2 | 1.2491 |  | ff_hot | 1.0025 | 1.2491 | met on the schematic |
-| PD falling with EN high: period within 2% of settled from the tenth cycle after BIAS_OK (design review R8) | at most 2 |  | % |  |  |  | not measured |
-| PD falling with EN high: no CLK_OUT pulse before BIAS_OK (mode table) | at most 0 |  | pulses |  |  |  | not measured |
+| PD falling with EN high: period within 2% of settled from the tenth cycle after BIAS_OK (design review R8) | at most 2 | 0.75647 | % | tt | 0.28426 | 0.75647 | met on the schematic |
+| PD falling with EN high: no CLK_OUT pulse before BIAS_OK (mode table) | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 
 Beside the table, from the same run:
 
