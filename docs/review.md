@@ -13,7 +13,7 @@ ran at; the README's results table names the whole run whose figures it shows.
 | R4 | rsil and MOS corners vary apart in silicon | A configuration of crossed corners in `make corners` | none yet | pending: `crossed_corners` |
 | R5 | The decoupling leaked and resonated | 141 pF of MIM between VDD and VSS, two damped branches (55.8 pF behind 6 ohm, 84.3 pF behind 30 ohm, rppd) and 1.4 pF direct, in goltick_buffer; MOS capacitors only on PBIAS and NBIAS | bench `pdn` (1, 2, 5, 10 nH): rows `pdn_rails_q` (Q at most 2), `pdn_rails_f` (resonance below 360 MHz from 2 nH up); `pd_current`; `rail_bounce` (on-chip VDD-VSS at most 60 mV peak to peak at 2 nH); `lsweep` from 1 nH | met on the schematic |
 | R6 | The bias budget held only at the bottom of the current range | I_REF = 50 uA; R_SET rsil at W = 2 um; each leg's current listed at the top of each block file | bench `wake`: `power_run`, with `bias_uw` and `bias_share_pct` beside it | met on the schematic |
-| R7 | The phase-noise budget did not add up | RC filters at 69 to 79 kHz on PBIAS and NBIAS; gm/I of current-setting devices at most 8 /V (block headers) | the model and its noise estimate are not built | pending: `model`, `goltick:spec:phase_noise_1mhz` |
+| R7 | The phase-noise budget did not add up | RC filters at 69 to 79 kHz on PBIAS and NBIAS; gm/I of current-setting devices at most 8 /V (block headers) | the model and its noise estimate are not built | pending: `model` (rows model_period and phase_noise_1mhz) |
 | R8 | Leaving power-down with EN high counted edges before the bias started | BIAS_OK from goltick_mirror, at least five filter time constants after the bias current is up; the gate sets RUN only with BIAS_OK | bench `startup` at every corner: `t_bias_ok_us`; rows `startup_settle` (period within 2 % from the tenth cycle after BIAS_OK) and `startup_no_early_pulse` | met on the schematic |
 | R9 | Nothing bounded the tie pins against the source pins | Clamps within +-0.3 V in goltick_buffer; `tiefault` | none yet | pending: `tie_clamps`, `tiefault` |
 | 2nd-1 | Sources resonate against their separately pinned ties near 2 GHz | Series RC dampers VDD-VNW and VSS-VSUB (16.3 pF behind 35 ohm each) in goltick_buffer | bench `pdn`, ties mode: row `pdn_ties_q` (Q at most 2 from 1 to 10 nH) | met on the schematic; the frequency step of `bounce` pending: `bounce_fstep` |
