@@ -24,7 +24,8 @@
 .param wpi=2.6u wni=1.3u li=0.17u cw=1f
 * Inverter sizes: at L = 0.13 um a starved stage hands over once its input crosses the next inverter's
 * threshold, so the period follows V_th and the MOS corners moved it by 1.39 at a fixed current; at
-* L = 0.17 um part of each edge is the inverter's own overdrive. Ring bench with ideal unit diodes fed at
+* L = 0.17 um part of each edge is the inverter's own overdrive. A ring-only deck (kept outside the project)
+* with ideal unit diodes fed at
 * the vtoi's corner currents (43.4 / 50 / 59.8 uA): 378 to 579 MHz over the ten corner-supply runs
 * (488 MHz at tt) against 364 to 615 MHz at L = 0.13 um. Widths then set tt near the window's middle.
 

@@ -68,9 +68,10 @@ Beside the table, from the same run:
   a ratio of 1.52 against the plan's aim of 1.70; tt 490.1 MHz at 1.2 V; ten mismatch samples 483.1 to 501.4 MHz.
 - Power at tt: 580 uW, of which the bias takes 167 uW (29 %; wake bench, 4 ns before EN).
 - lsweep (docs/lsweep.csv, written by `make lsweep`): on the schematic, which has no substrate network yet, the
-  period disturbance with separate and with strapped ties both stay under 0.5 ps from 1 to 10 nH, inside the run's
-  own numerical noise (two identical copies in one deck differ by up to 0.1 ps), so `tie_gain_db` (0.07 dB at
-  10 nH) measures nothing yet; the substrate network is pending.
+  period disturbance with separate and with strapped ties both stay under 0.5 ps from 1 to 10 nH, about the size
+  of the sweep's numerical noise (the ideal copy's period, the same circuit in every deck, moves by 0.11 ps from
+  one inductance's deck to the next), so `tie_gain_db` (0.07 dB at 10 nH) measures nothing yet; the substrate
+  network is pending.
 
 
 ## Use
