@@ -1,18 +1,4 @@
-"""lsweep: the period disturbance against the package inductance, separate ties against strapped ties.
-
-A command bench of the sign-off tool (it runs once for each corner it is asked for, in SIGNOFF_DIR, with the
-kit's models in $SIGNOFF_HEADER and the leaf cells in $SIGNOFF_NETLIST). For each pin inductance L it simulates
-three copies of the IP in one deck, so that all three see the same time steps:
-  xi  ideal pins (board sources wired to the pads),
-  xs  separate ties: VDD, VSS, VNW and VSUB each on their own package model (200 mohm, L, 3 pF),
-  xt  strapped ties: VNW's pad joined to VDD's pad and VSUB's pad to VSS's, sharing those two package models.
-The disturbance is |settled period - settled period on ideal pins| (cycles 30 to 45 after EN), and
-tie_gain_db = 20 log10(disturbance strapped / disturbance separate). It writes lsweep.csv in SIGNOFF_DIR (one row
-per L) and prints tie_gain_db at 10 nH, plus each L's figures. Exits non-zero if any simulation or measure fails.
-
-The inductances are 1, 2, 3, 5, 7 and 10 nH, three simulations at once (one thread each).
-`python3 benches/lsweep.py --points 1,10` runs others, while working.
-"""
+"""lsweep: period disturbance against the pin inductance, separate ties against strapped ties."""
 import concurrent.futures
 import math
 import os
@@ -25,21 +11,39 @@ import measure as m  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POINTS_NH = [1, 2, 3, 5, 7, 10]
 JOBS = 3                # ngspice runs at once, one thread each
+EN_SHIFT_NS = 0.77      # 0.37 of the period at tt
+FLOOR_MARGIN = 10       # a gain is read only where both disturbances are this many floors
 
-DECK = """* lsweep at {lnh} nH: ideal, separate and strapped ties
+DECK = """* lsweep at {lnh} nH: two ideal copies, separate ties, strapped ties
 .include {header}
 .include {netlist}
 .include {root}/spice/goltick.spice
 .include {root}/benches/package.spice
+.include {root}/benches/drive.spice
 .param lpin={lnh}n
-vref VREF 0 0.2
-vpd PD 0 0
-ven EN 0 pwl(0 0 5n 0 5.05n {{vdd}})
+.options reltol=1e-4
+vdrv VDRV 0 {{vdd}}
+vpd PDI 0 0
+ven ENI 0 pwl(0 0 5n 0 5.05n {{vdd}})
+* the second ideal copy starts 0.37 of a period later, so its edges fall on other time points
+ven2 ENI2 0 pwl(0 0 {en2:.3f}n 0 {en2_end:.3f}n {{vdd}})
+
 * ideal pins
 vi1 IVDD 0 {{vdd}}
 vi2 IVNW 0 {{vdd}}
-xi IVDD 0 IVNW 0 VREF EN PD IOUT goltick
+xrefi IREF goltick_vref
+xpdi PDI IPD VDRV goltick_logic
+xeni ENI IEN VDRV goltick_logic
+xi IVDD 0 IVNW 0 IREF IEN IPD IOUT goltick
 cli IOUT 0 200f
+vj1 JVDD 0 {{vdd}}
+vj2 JVNW 0 {{vdd}}
+xrefj JREF goltick_vref
+xpdj PDI JPD VDRV goltick_logic
+xenj ENI2 JEN VDRV goltick_logic
+xj JVDD 0 JVNW 0 JREF JEN JPD JOUT goltick
+clj JOUT 0 200f
+
 * separate ties
 vs1 SBVDD 0 {{vdd}}
 vs2 SBVNW 0 {{vdd}}
@@ -47,24 +51,32 @@ xps1 SBVDD SVDD 0 goltick_pin lpin={{lpin}}
 xps2 SBVNW SVNW 0 goltick_pin lpin={{lpin}}
 xps3 0 SVSS 0 goltick_pin lpin={{lpin}}
 xps4 0 SVSUB 0 goltick_pin lpin={{lpin}}
-xs SVDD SVSS SVNW SVSUB VREF EN PD SOUT goltick
+xrefs SREF goltick_vref
+xpds PDI SPD VDRV goltick_logic
+xens ENI SEN VDRV goltick_logic
+xs SVDD SVSS SVNW SVSUB SREF SEN SPD SOUT goltick
 cls SOUT 0 200f
-* strapped ties: two package models shared by sources and ties
+
+* strapped ties share the source pins
 vt1 TBVDD 0 {{vdd}}
 xpt1 TBVDD TVDD 0 goltick_pin lpin={{lpin}}
 xpt3 0 TVSS 0 goltick_pin lpin={{lpin}}
-xt TVDD TVSS TVDD TVSS VREF EN PD TOUT goltick
+xreft TREF goltick_vref
+xpdt PDI TPD VDRV goltick_logic
+xent ENI TEN VDRV goltick_logic
+xt TVDD TVSS TVDD TVSS TREF TEN TPD TOUT goltick
 clt TOUT 0 200f
-.ic v(xi.bias_ok)=0 v(xs.bias_ok)=0 v(xt.bias_ok)=0
-.save v(IOUT) v(SOUT) v(TOUT) v(xi.clk) v(xs.clk) v(xt.clk)
-.tran 20p 190n
+
+.ic v(xi.bias_ok)=0 v(xj.bias_ok)=0 v(xs.bias_ok)=0 v(xt.bias_ok)=0
+.save v(IOUT) v(JOUT) v(SOUT) v(TOUT) v(xi.clk) v(xj.clk) v(xs.clk) v(xt.clk) v(IEN) v(JEN)
+.tran 20p 195n
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata lsweep_{lnh}nh.dat v(IOUT) v(SOUT) v(TOUT) v(xi.clk) v(xs.clk) v(xt.clk)
+wrdata lsweep_{lnh}nh.dat v(IOUT) v(JOUT) v(SOUT) v(TOUT) v(xi.clk) v(xj.clk) v(xs.clk) v(xt.clk) v(IEN) v(JEN)
 .endc
 .end
 """
@@ -82,7 +94,7 @@ def one(lnh, vdd, work):
     deck = os.path.join(work, f"lsweep_{lnh}nh.spice")
     with open(deck, "w") as fh:
         fh.write(DECK.format(lnh=lnh, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                             root=ROOT))
+                             root=ROOT, en2=5 + EN_SHIFT_NS, en2_end=5.05 + EN_SHIFT_NS))
     log = os.path.join(work, f"lsweep_{lnh}nh.log")
     with open(log, "w") as fh:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=work, stdout=fh, stderr=subprocess.STDOUT)
@@ -96,18 +108,30 @@ def one(lnh, vdd, work):
 
 
 def measure_point(lnh, vdd, work):
-    """Periods of the three copies at one inductance, from the waveforms its run wrote."""
+    """Periods of the four copies at one inductance; the floor is the two ideal copies' difference."""
     d = m.read_wrdata(os.path.join(work, f"lsweep_{lnh}nh.dat"),
-                      ["iout", "sout", "tout", "xi.clk", "xs.clk", "xt.clk"])
+                      ["iout", "jout", "sout", "tout", "xi.clk", "xj.clk", "xs.clk", "xt.clk", "ien", "jen"])
     t = d["time"]
-    per = {}
-    for tag in ("i", "s", "t"):
-        per[tag] = m.clock_figures(t, d[f"x{tag}.clk"], d[f"{tag}out"], vdd, 5.025e-9, t[-1])["period"]
-    sep = abs(per["s"] - per["i"])
-    strap = abs(per["t"] - per["i"])
-    if sep <= 0:
-        raise m.MeasureError(f"no disturbance with separate ties at {lnh} nH: the gain is undefined")
-    return per, sep, strap, 20 * math.log10(strap / sep) if strap > 0 else float("-inf")
+    release = {}
+    for tag in ("i", "j"):
+        edge = m.crossings(t, d[f"{tag}en"], vdd / 2, True)
+        if not edge:
+            raise m.MeasureError(f"EN of copy {tag} never rose at {lnh} nH")
+        release[tag] = edge[0]
+    release["s"] = release["t"] = release["i"]
+    per = {tag: m.clock_figures(t, d[f"x{tag}.clk"], d[f"{tag}out"], vdd, release[tag], t[-1])["period"]
+           for tag in ("i", "j", "s", "t")}
+    return {"period_ideal": per["i"], "period_separate": per["s"], "period_strapped": per["t"],
+            "shift_separate": abs(per["s"] - per["i"]), "shift_strapped": abs(per["t"] - per["i"]),
+            "floor": abs(per["j"] - per["i"])}
+
+
+def tie_gain(point):
+    """20 log10(strapped / separate), or None where either disturbance lies within ten floors."""
+    least = FLOOR_MARGIN * point["floor"]
+    if point["shift_separate"] < least or point["shift_strapped"] < least:
+        return None
+    return 20 * math.log10(point["shift_strapped"] / point["shift_separate"])
 
 
 def main():
@@ -117,23 +141,24 @@ def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--points":
         points = [int(x) for x in sys.argv[2].split(",")]
     spiceinit(work)
-    rows = []
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         results = list(pool.map(lambda lnh: one(lnh, vdd, work), points))
-    for lnh, (per, sep, strap, gain) in zip(points, results):
-        rows.append((lnh, per["i"], per["s"], per["t"], sep, strap, gain))
-        m.emit(f"shift_sep_{lnh}nh_ps", sep * 1e12)
-        m.emit(f"shift_strap_{lnh}nh_ps", strap * 1e12)
+    columns = ["period_ideal", "period_separate", "period_strapped", "shift_separate", "shift_strapped", "floor"]
     with open(os.path.join(work, "lsweep.csv"), "w") as fh:
-        fh.write("l_nh,period_ideal_ps,period_separate_ps,period_strapped_ps,shift_separate_ps,"
-                 "shift_strapped_ps,tie_gain_db\n")
-        for r in rows:
-            fh.write(f"{r[0]},{r[1]*1e12:.3f},{r[2]*1e12:.3f},{r[3]*1e12:.3f},{r[4]*1e12:.4f},{r[5]*1e12:.4f},"
-                     f"{r[6]:.2f}\n")
-    last = [r for r in rows if r[0] == 10]
-    if not last:
+        fh.write("l_nh," + ",".join(f"{c}_ps" for c in columns) + ",tie_gain_db\n")
+        for lnh, point in zip(points, results):
+            gain = tie_gain(point)
+            fh.write(f"{lnh}," + ",".join(f"{point[c] * 1e12:.4f}" for c in columns)
+                     + (f",{gain:.2f}" if gain is not None else ",below ten floors") + "\n")
+            for c in ("shift_separate", "shift_strapped", "floor"):
+                m.emit(f"{c}_{lnh}nh_ps", point[c] * 1e12)
+    if 10 not in points:
         raise m.MeasureError("10 nH was not among the points: no tie_gain_db")
-    m.emit("tie_gain_db", last[0][6])
+    gain = tie_gain(results[points.index(10)])
+    if gain is None:
+        print("tie_gain_db not read: a disturbance at 10 nH lies within ten times the floor")
+    else:
+        m.emit("tie_gain_db", gain)
 
 
 if __name__ == "__main__":

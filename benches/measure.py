@@ -131,7 +131,8 @@ def clock_figures(t, clk, out, vdd, t_start, t_stop, window=(30, 45), settle=(10
     this run (EN's fall, or the end of the data). Cycle k is the k-th period counted from t_start, read on
     CLK_OUT: T_k = t(k+1) - t(k), where t(k) is the CLK_OUT rising edge made by the k-th CLK rising edge.
     Returns a dict: period (s, mean over the window), settle_error_pct (largest |T_k/period - 1| x 100 over the
-    settle cycles), first_out_edge, and the window's start and end times.
+    settle cycles), first_out_edge, the window's start and end times, and scatter_pct (largest |T_k/period - 1|
+    x 100 inside the window: the numerical floor of a settled clock at the run's step).
     """
     half = vdd / 2
     clk_rise = crossings(t, clk, half, True)
@@ -146,12 +147,14 @@ def clock_figures(t, clk, out, vdd, t_start, t_stop, window=(30, 45), settle=(10
             raise MeasureError(f"CLK_OUT has no edge for cycle {k}")
     t0, t1 = outk[window[0]], outk[window[1]]
     period = (t1 - t0) / (window[1] - window[0])
+    scatter = max(abs((outk[k + 1] - outk[k]) / period - 1) * 100 for k in range(window[0], window[1]))
     errs = []
     for k in range(settle[0], settle[1] + 1):
         if k not in outk or k + 1 not in outk:
             raise MeasureError(f"CLK_OUT has no period for cycle {k} (its first edge is CLK edge {min(outk)})")
         errs.append(abs((outk[k + 1] - outk[k]) / period - 1) * 100)
-    return {"period": period, "settle_error_pct": max(errs), "first_out_edge": min(outk), "t0": t0, "t1": t1}
+    return {"period": period, "settle_error_pct": max(errs), "first_out_edge": min(outk), "t0": t0, "t1": t1,
+            "scatter_pct": scatter}
 
 
 def bias_lag(t, vdd, vss, pbias, pbias_raw, nbias, nbias_raw, t0, t1, b0, b1):

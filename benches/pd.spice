@@ -1,11 +1,7 @@
-* pd: power-down current from the board sources of VDD and VNW, taken from a settled transient
-*
-* Starts running (PD low, EN low: bias settled, ring parked, gate cleared), raises PD at 50 ns, then holds it:
-* EN low until 1.05 us and high after (PD overrides EN). The mean current of the two board sources is taken over
-* 0.55 to 1.05 us (EN low) and 1.55 to 2.05 us (EN high), each half a microsecond after the last change;
-* idd_ua is the larger magnitude. Every pin on its 2 nH package model.
+* pd: power-down current from the board sources of VDD and VNW, from a settled transient
 .include spice/goltick.spice
 .include benches/package.spice
+.include benches/drive.spice
 .param lpin=2n
 vvdd BVDD 0 {vdd}
 vvnw BVNW 0 {vdd}
@@ -13,12 +9,17 @@ xpvdd BVDD VDD 0 goltick_pin lpin={lpin}
 xpvnw BVNW VNW 0 goltick_pin lpin={lpin}
 xpvss 0 VSS 0 goltick_pin lpin={lpin}
 xpvsub 0 VSUB 0 goltick_pin lpin={lpin}
-vref VREF 0 0.2
-vpd PD 0 pwl(0 0 50n 0 50.05n {vdd})
-ven EN 0 pwl(0 0 1.05u 0 1.05005u {vdd})
+* PD rises at 50 ns and holds; EN high from 1.05 us, as PD overrides it
+vdrv VDRV 0 {vdd}
+xvref VREF goltick_vref
+vpd PDI 0 pwl(0 0 50n 0 50.05n {vdd})
+xpd PDI PD VDRV goltick_logic
+ven ENI 0 pwl(0 0 1.05u 0 1.05005u {vdd})
+xen ENI EN VDRV goltick_logic
 xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
 cload CLK_OUT 0 200f
 .ic v(xdut.bias_ok)=0
+* means over 0.55 to 1.05 us (EN low) and 1.55 to 2.05 us (EN high); idd_ua is the larger
 .save i(vvdd) i(vvnw) v(CLK_OUT)
 .tran 1n 2.05u
 .control

@@ -1,14 +1,7 @@
-* Goltick stab: phase margin and crossover of the V-to-I loop of goltick_vtoi
-*
-* The loop (op-amp, pass device XMP, R_SET, back to the op-amp's inverting input) is broken at
-* that input by double injection (Middlebrook; the closed form of Tian et al.): the cell holds a
-* 0 V source VSTB from FB to the input and a 0 A source ISTB into FB. One AC run drives VSTB,
-* a second drives ISTB, and T = -1 / (1 - 1 / (2 (I1 V2 - V1 I2) + V1 + I2)), with Vk = v(FB) and
-* Ik = i(VSTB) of run k. The DC point is the closed loop's own.
-* The mirror stands in as its reference leg: a P_U diode with IREF = PBIAS, no cascode, no filter.
-* Figures: pm_deg, ugf_mhz, gain_margin_db, dc_gain_db, iref_ua (the I_REF that the stand-in leg
-* carries), vds_margin_min_mv (smallest V_DS - V_DSsat over the saturated devices of the block),
-* gmi_max (largest gm/I of the current-setting devices: tail, second-stage load, PTAT mirror).
+* stab: phase margin and crossover of the V-to-I loop
+* The loop is broken at the op-amp's inverting input by double injection (Tian et al.): one AC run drives the
+* 0 V source VSTB, a second the 0 A source ISTB, both on the closed loop's own DC point.
+* The mirror's reference leg stands in for the mirror: a P_U diode with IREF = PBIAS.
 
 .control
 set num_threads=1
@@ -69,7 +62,8 @@ print pm_deg ugf_mhz gain_margin_db dc_gain_db
 vdd vdd 0 {vdd}
 vnw vnw vdd 0
 vsub vsub 0 0
-vref vref 0 0.2
+.include benches/drive.spice
+xvref vref goltick_vref
 vpd pd 0 0
 * stand-in mirror leg: P_U diode-connected, IREF = PBIAS
 vmir vdd vm 0

@@ -1,43 +1,49 @@
-* startup: PD falls with EN already high; the bias starts, BIAS_OK rises, and only then does the gate wake the ring
-*
-* From the powered-down operating point (PD high, EN high: a defined state), PD falls at 10 ns. Every pin on its
-* 2 nH package model. benches/startup.py prints
-*   t_bias_ok_us      PD's fall to BIAS_OK's rise (design review R8)
-*   freq_mhz          settled frequency, cycles 30 to 45 counted from BIAS_OK's rise
-*   settle_error_pct  largest |T_k / T_settled - 1| x 100 over cycles 10 to 20 from BIAS_OK's rise
-*   first_out_edge    the CLK rising edge that first reaches CLK_OUT (9 by the gate's rule)
-*   early_out_pulses  CLK_OUT pulses before BIAS_OK rose (none allowed: the mode table keeps CLK_OUT low)
+* startup: PD falls with EN already high, the bias starts by itself, and the gate wakes the ring at BIAS_OK
 .include spice/goltick.spice
 .include benches/package.spice
+.include benches/drive.spice
 .param lpin=2n
+
+* supplies and ties on their package pins
 vvdd BVDD 0 {vdd}
 vvnw BVNW 0 {vdd}
 xpvdd BVDD VDD 0 goltick_pin lpin={lpin}
 xpvnw BVNW VNW 0 goltick_pin lpin={lpin}
 xpvss 0 VSS 0 goltick_pin lpin={lpin}
 xpvsub 0 VSUB 0 goltick_pin lpin={lpin}
-vref VREF 0 0.2
-vpd PD 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
-ven EN 0 {vdd}
-xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
-cload CLK_OUT 0 200f
-* Time step at most 0.1 ns: as the ring and buffer start, just after BIAS_OK, the run stopped with 'timestep too
-* small' at the VDD package node with 1 ns at every corner and with 0.2 ns at ff 95 C (also with gear integration,
-* more iterations, or ideal damping resistors); 0.1 ns ran through at ff 95 C.
-* bench timer: rises 1 V in 250 ns once BIAS_OK is high; the run stops there (about 90 cycles at 350 MHz), or at
-* 60 us if BIAS_OK never rises (then benches/startup.py finds no BIAS_OK edge and fails)
-btmr 0 TMR i = v(xdut.bias_ok) > {vdd/2} ? 4u : 0
+
+* bench timer, 1 V/us from BIAS_OK: EN falls 150 ns after it, the run ends five filter time constants later;
+* every bench control is continuous, as a step inside a time step stalls the solver
+btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 ctmr TMR 0 1p
 rtmr TMR 0 1e12
-.save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(TMR)
-.tran 0.1n 60u
+
+* inputs; PD from the powered-down operating point
+vdrv VDRV 0 {vdd}
+xvref VREF goltick_vref
+vpd PDI 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+xpd PDI PD VDRV goltick_logic
+ben ENI 0 v = {vdd} * max(0, min(1, (0.15 - v(TMR)) / 0.005))
+xen ENI EN VDRV goltick_logic
+
+xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
+cload CLK_OUT 0 200f
+
+* 20 ps steps from BIAS_OK until the ring has parked again
+bctl CTL 0 v = 1.2 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * max(0, min(1, (0.18 - v(TMR)) / 0.005))
+xstep CTL goltick_steplimit
+
+.save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(TMR) v(VDD) v(VSS) v(xdut.pbias) v(xdut.nbias)
++ v(xdut.iref) v(xdut.xmirror.nbr)
+.tran 1n 40u
 .control
 set num_threads=1
-stop when v(tmr) > 1
+* five filter time constants of 2.3 us after BIAS_OK
+stop when v(tmr) > 11.7
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata startup.dat v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD)
+wrdata startup.dat v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(VDD) v(VSS) v(xdut.pbias) v(xdut.nbias) v(xdut.iref) v(xdut.xmirror.nbr)
 .endc
 .end

@@ -1,8 +1,4 @@
-"""Figures of the wake bench, from the waveforms that benches/wake.spice wrote (wake.dat).
-
-Run by sign-off after each run of the deck (post script), in the project's root, with SIGNOFF_DIR and
-SIGNOFF_VDD set. The head of benches/wake.spice says what each figure means.
-"""
+"""Figures of the wake bench from wake.dat."""
 import os
 import measure as m
 
@@ -18,24 +14,26 @@ def main():
     half = vdd / 2
     en_rise = m.crossings(t, d["en"], half, True)
     en_fall = m.crossings(t, d["en"], half, False)
-    if not en_rise or not en_fall:
-        raise m.MeasureError("EN has no edges")
+    if not en_rise:
+        raise m.MeasureError("EN never rose")
     t_en = en_rise[0]
-    # the bench's premise: BIAS_OK, held low in the operating point to clear the gate, high from 1 ns to EN
-    # (bias settled), and CLK parked until EN (clock_figures checks that)
+    t_stop = en_fall[0] if en_fall else t[-1]
+    # bias settled before EN; clock_figures checks that CLK stayed parked
     if min(x for tt, x in zip(t, d["xdut.bias_ok"]) if 1e-9 <= tt <= t_en) < half:
         raise m.MeasureError("BIAS_OK was not high from 1 ns to EN: the bias was not settled at the start")
-    c = m.clock_figures(t, d["xdut.clk"], d["clk_out"], vdd, t_en, en_fall[0])
+    c = m.clock_figures(t, d["xdut.clk"], d["clk_out"], vdd, t_en, t_stop)
     t0, t1, period = c["t0"], c["t1"], c["period"]
     isup = [a + b for a, b in zip(d["vvdd#branch"], d["vvnw#branch"])]
     power = -vdd * m.mean_between(t, isup, t0, t1)
     bias = -vdd * m.mean_between(t, isup, t_en - 4e-9, t_en)
-    # narrowest CLK_OUT high pulse over the first run and every stop and restart
+    # narrowest high pulse over every stop and restart
     orise = m.crossings(t, d["clk_out"], half, True)
     ofall = m.crossings(t, d["clk_out"], half, False)
     widths = []
     for r in orise:
         nxt = [f for f in ofall if f > r]
+        if not nxt and r > t[-1] - period:
+            continue  # the run ends inside this pulse
         if not nxt:
             raise m.MeasureError(f"CLK_OUT rose at {r:.4e} s and never fell")
         widths.append(nxt[0] - r)
@@ -45,6 +43,7 @@ def main():
     m.emit("freq_mhz", 1e-6 / period)
     m.emit("period_ps", period * 1e12)
     m.emit("settle_error_pct", c["settle_error_pct"])
+    m.emit("floor_pct", c["scatter_pct"])
     m.emit("first_out_edge", c["first_out_edge"], "{:d}")
     m.emit("power_uw", power * 1e6)
     m.emit("bias_uw", bias * 1e6)
