@@ -1,14 +1,17 @@
-"""Figures of the pdn bench from the AC sweeps that benches/pdn.spice wrote (pdn_<mode>_<L>.dat).
+"""Figures of the pdn bench from the AC runs that benches/pdn.spice wrote (pdn_<mode>_<L>.dat).
 
-For each mode (rails, ties) and package inductance: the peak |Z| (ohm), its frequency (MHz) and its Q, the peak
-frequency over the width where |Z| stays above peak / sqrt(2). A peak at either end of the sweep, or a width
-that runs off the sweep, is an error, not a figure.
+For each impedance mode (rails, ties) and package inductance: the peak |Z| (ohm), its frequency (MHz) and its Q,
+the peak frequency over the width where |Z| stays above peak / sqrt(2). A peak at either end of the sweep, or a
+width that runs off the sweep, is an error, not a figure. For each tie (sub, well) at 2 and 10 nH: the isolation,
+20 log10(|V(source)| / |V(tie)|) at 500 MHz for a current driven into the source, and the smallest of the four.
 """
 import math
 import os
 import measure as m
 
 INDUCTANCES = ["1n", "2n", "5n", "10n"]
+ISOLATION_INDUCTANCES = ["2n", "10n"]
+CLOCK_HZ = 500e6
 
 
 def peak(f, z):
@@ -50,6 +53,20 @@ def main():
         m.emit(f"{mode}_zpk_max_ohm", worst_z)
         if mode == "rails":
             m.emit("rails_fpk_2to10nh_max_mhz", f_hi / 1e6)
+
+    worst = None
+    for tie in ("sub", "well"):
+        for lp in ISOLATION_INDUCTANCES:
+            name = f"pdn_{tie}_{lp}.dat"
+            w = m.read_wrdata(os.path.join(d, name), ["source", "tie"])
+            if len(w["time"]) != 1 or abs(w["time"][0] / CLOCK_HZ - 1) > 1e-6:
+                raise m.MeasureError(f"{name} is not one point at {CLOCK_HZ:.3e} Hz")
+            if w["tie"][0] <= 0 or w["source"][0] <= 0:
+                raise m.MeasureError(f"{name}: a zero magnitude, the injection reached nothing")
+            iso = 20 * math.log10(w["source"][0] / w["tie"][0])
+            m.emit(f"iso_{tie}_{lp.replace('n', 'nh')}_db", iso)
+            worst = iso if worst is None else min(worst, iso)
+    m.emit("iso_min_db", worst)
 
 
 if __name__ == "__main__":

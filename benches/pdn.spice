@@ -1,15 +1,17 @@
-* pdn: the rails' impedance against the package, at 1, 2, 5 and 10 nH pins (design review R5; second review, case 1)
+* pdn: the rails' impedance against the package, and the ties' isolation from the sources
 *
-* The whole IP, powered down (PD high: a clean operating point, every decoupling branch in place), on its four
-* package pins. Two AC injections, one at a time:
-*   rails: 1 A between the VDD and VSS pads on chip; Z = V(VDD) - V(VSS).
-*   ties:  the sources moving together against their separately pinned ties: 0.5 A from VNW into VDD and 0.5 A
-*          from VSUB into VSS; Z = (V(VDD) + V(VSS) - V(VNW) - V(VSUB)) / 2 per ampere.
-* benches/pdn.py prints, for each mode and inductance, the peak |Z|, its frequency and Q (peak over its -3 dB width),
-* and the worst of each over the inductances.
+* The whole IP on its four package pins, one AC injection at a time into the on-chip nodes:
+*   rails   1 A between the VDD and VSS pads, read as V(VDD) - V(VSS)
+*   ties    0.5 A from VNW into VDD and 0.5 A from VSUB into VSS, read per ampere as the sources against the ties
+*   sub     1 A from the board ground into VSS, at 500 MHz; VSUB read against VSS
+*   well    1 A from the board ground into VDD, at 500 MHz; VNW read against VDD
+* Everything is taken powered down (PD high), where the operating point is clean. Note that the bias blocks'
+* MOS capacitors couple the sources to the ties more once the bias is on and their channels are inverted.
+* The ties' mode has no row: without a path from the ties to the sources nothing on chip can damp it, so its
+* Q is printed for the record only.
 .include spice/goltick.spice
 .include benches/package.spice
-.param lpin=2n rails=1 ties=0
+.param lpin=2n rails=1 ties=0 sub=0 well=0
 vvdd BVDD 0 {vdd}
 vvnw BVNW 0 {vdd}
 xpvdd BVDD VDD 0 goltick_pin lpin={lpin}
@@ -24,6 +26,8 @@ cload CLK_OUT 0 200f
 irails VSS VDD dc 0 ac {rails}
 itie1 VNW VDD dc 0 ac {0.5*ties}
 itie2 VSUB VSS dc 0 ac {0.5*ties}
+isub 0 VSS dc 0 ac {sub}
+iwell 0 VDD dc 0 ac {well}
 .control
 set num_threads=1
 set wr_singlescale
@@ -33,6 +37,8 @@ foreach lp 1n 2n 5n 10n
   alterparam lpin=$lp
   alterparam rails=1
   alterparam ties=0
+  alterparam sub=0
+  alterparam well=0
   reset
   ac dec 400 10meg 10g
   let zr = mag(v(vdd)-v(vss))
@@ -43,6 +49,27 @@ foreach lp 1n 2n 5n 10n
   ac dec 400 10meg 10g
   let zt = mag(v(vdd)+v(vss)-v(vnw)-v(vsub))/2
   wrdata pdn_ties_{$lp}.dat zt
+end
+
+* isolation at the clock frequency
+foreach lp 2n 10n
+  alterparam lpin=$lp
+  alterparam rails=0
+  alterparam ties=0
+  alterparam sub=1
+  alterparam well=0
+  reset
+  ac lin 1 500meg 500meg
+  let source = mag(v(vss))
+  let tie = mag(v(vsub))
+  wrdata pdn_sub_{$lp}.dat source tie
+  alterparam sub=0
+  alterparam well=1
+  reset
+  ac lin 1 500meg 500meg
+  let source = mag(v(vdd))
+  let tie = mag(v(vnw))
+  wrdata pdn_well_{$lp}.dat source tie
 end
 .endc
 .end
