@@ -1,37 +1,146 @@
-Second design review of the Goltick plan
-=========================================
+Goltick design review
+=====================
 
-Cases from a second reading of the plan and the specification that held for the plan, each checked with the
-shortest simulation that shows it, and what the design does about it now.
+The plan and the first cut were reviewed in three rounds: the plan (R1 to R9), a second reading of the plan
+(cases S1 to S3), the first cut and the changes after it (F1 to F11), and runs outside the project's benches
+(F12, F13). Each finding is listed with its failing case, its severity, the fix or the reason for none, and the
+sign-off row or bench that shows it. Rows are judged at every corner unless the row says otherwise; the README
+names the whole sign-off run and its figures.
 
-Sources and ties resonate near 2 GHz, undamped
------------------------------------------------
+Severity is high where the finding breaks a row of the specification or the function, medium where it breaks a
+budget of the plan or hides a figure, and low where it affects a test's reach only.
 
-The plan decoupled only VDD against VSS. The sources (VDD and VSS moving together) against their separately
-pinned ties (VNW and VSUB) form a second loop with the pins' inductance and the junction capacitance between
-them, which nothing damped. The pdn bench at tt, with goltick_buffer's source-to-tie dampers taken out, showed it:
-Q 8.6 at 2.3 GHz with 1 nH pins, 7.2 at 1.7 GHz with 2 nH, 5.4 at 0.72 GHz with 10 nH, up to 250 ohm. The design
-now has a series RC damper from VDD to VNW and from VSS to VSUB (16.3 pF of MIM behind 35 ohm each), and the pdn
-bench holds this mode's Q under 2 at every corner (row pdn_ties_q). Stepping the ring's frequency across 350 to
-650 MHz in the bounce bench is not built yet; it stays on the pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-The settled window ends long before the bias filters settle
--------------------------------------------------------------
-
-With filter time constants near 2 us, a window 30 cycles after EN sees only a small part of whatever the
-starting ring does to the filtered bias. The wake bench at tt showed it on the first cut: the filtered PBIAS's
-V_SG rose 1.4 mV within 20 ns of EN (the parked starvers sit in triode, the running ones in saturation, and the
-change of their gate charge lands on the filter capacitor), then decayed with the filter; at gm/I of 8 /V that is
-a period change of 1.1 % still to come after the window. The wake and bounce benches now print that change
-directly (the gap between each filtered node and its unfiltered source, against the same gap before EN), held to
-0.5 % (wake) and 5 ps (bounce), and the filter capacitors are 3.75 times larger, so the kick is smaller.
-
-Power-up with PD low can let an unsettled clock out
-----------------------------------------------------
-
-In the plan only PD cleared RUN and CLK_EN, and BIAS_OK only gated the setting of RUN, so flip-flops that power
-up set would pass the ring's clock while the bias still rises. The gate now clears RUN, CLK_EN and the counter
-asynchronously whenever PD is high or BIAS_OK is low. The gate's RTL bench powers up with every flip-flop set and
-checks the clear, and every transistor bench that starts running clears the gate by holding BIAS_OK low in its
-operating point. A supply ramp with PD low and the flip-flops set, on transistors, is not built yet; it stays
-on the pending list.
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The gate's output named ``release``, a keyword: Icarus stops with a syntax error.
+     - high
+     - Outputs ``run``, ``clk_en`` and ``sleep``.
+     - Verilator lint, Icarus and Yosys build the gate in ``make test``; the rebuilt check compares the netlist.
+   * - R2
+     - EN falling while stage 1 is low cut a pulse of 0 to T/2 onto CLK_OUT.
+     - high
+     - RUN clears on a rising CLK edge with EN low; CLK_EN falls on the next falling edge.
+     - ``wake``: seven EN stops at stepped phases; rows ``stop_pulse`` and ``first_out_edge``.
+   * - R3
+     - The gate ran without supply, so power, bounce and leakage missed its flops.
+     - medium
+     - Every transistor bench simulates the gate's Yosys netlist over the kit's cells.
+     - Every whole-circuit bench; ``power_run``, ``pd_current``.
+   * - R4
+     - 0.2 V over rsil alone spans 2.03 to 1; with supply and capacitance some 2.5 to 1 against 1.86.
+     - high
+     - PTAT share in IREF; ring inverters at L = 0.17 um; stage load written as gate, drain and wire shares.
+     - ``freq_corners``, ``freq_typ``, ``freq_typ_mismatch``; crossed corners in ``make corners``.
+   * - R5
+     - 50 pF of MOS decoupling leaks past 2 uA at ff_hot and resonates on the clock at 1 nH.
+     - high
+     - 141 pF of MIM, two damped branches of rppd; no MOS decoupling on the rails.
+     - ``pdn``: rows ``pdn_rails_q``, ``pdn_rails_f``; ``rail_bounce``; ``pd_current``.
+   * - R6
+     - At 100 uA the bias alone took 330 uW and the whole passed 800 uW.
+     - medium
+     - I_REF = 50 uA; R_SET drawn at W = 2 um; leg currents beside their devices.
+     - ``power_run``; ``wake`` prints ``bias_uw``.
+   * - R7
+     - The bias alone used the whole -90 dBc/Hz; with the ring, -88.8 dBc/Hz.
+     - medium
+     - RC filters under 100 kHz; gm/I of the current-setting devices at most 8 /V.
+     - Pending: the model and its ``.noise`` estimate (``model``).
+   * - R8
+     - PD falling with EN high counted edges on a bias still rising.
+     - high
+     - BIAS_OK from the mirror after its timer; the gate sets RUN only with BIAS_OK.
+     - ``startup``: rows ``startup_settle``, ``startup_no_early_pulse``.
+   * - R9
+     - A tie pin open at the board forward-biases the sources into their wells.
+     - high
+     - Clamps from VDD to VNW and from VSUB to VSS in goltick_buffer, off within 0.3 V.
+     - ``tiefault``: row ``tie_open_bias``.
+   * - S1
+     - Sources against their separately pinned ties resonate near 2 GHz, Q 5 to 9.
+     - medium
+     - No damper without a path to the sources is possible (F10); the effect on the period is bounded instead.
+     - ``bounce_fstep``: the clock stepped by VREF, harmonics across 0.7 to 2.4 GHz.
+   * - S2
+     - The settled window ends long before the bias filters settle; the ring's start kicked PBIAS by 1.4 mV.
+     - high
+     - Filter capacitors 3.75 times larger; the benches print the bias change still to come.
+     - Rows ``wake_bias_lag``, ``bounce_lag``.
+   * - S3
+     - Flops powering up set could pass an unsettled clock.
+     - high
+     - BIAS_OK low clears RUN, CLK_EN, the counter and any PD request.
+     - ``powerup_ramp``; the gate's RTL bench powers up with every flop set.
+   * - F1
+     - A 5 ns PD pulse left the timer charged: BIAS_OK came back at once, the clock ran 28 % slow, then a 49 % runt.
+     - high
+     - SLEEP resets the timer completely; a latch holds BIAS_OK low until the timer has rerun.
+     - ``pdpulse`` (bias blocks, 0.2 to 20 ns) and ``pdstop`` (whole circuit, restart read whole).
+   * - F2
+     - Each fF of wire per ring node moves f by about 6 %; the schematic guessed 1 fF.
+     - high
+     - Wire from the planned folded row (2 fF, 11 % of the node); tt re-centred with it.
+     - ``ringload`` prints the gate and drain shares; ``freq_typ``.
+   * - F3
+     - The RC dampers from source to tie cut the ties' isolation to 4.2 dB at 10 nH.
+     - high
+     - Dampers removed; only junctions and the R9 clamps join a tie to a source.
+     - ``pdn``: row ``tie_isolation``; planted fault ``tie_dampers``.
+   * - F4
+     - Not a fault: the bias filter's noise, recomputed, lies inside its budget.
+     - none
+     - None needed.
+     - Pending: the model's ``.noise`` estimate.
+   * - F5
+     - ``tie_gain_10nh`` was read below the run's numerical floor.
+     - medium
+     - A gain is read only where both disturbances exceed ten floors.
+     - ``lsweep`` prints the floor beside each figure.
+   * - F6
+     - EN, PD and VREF came from ideal sources.
+     - low
+     - EN and PD through a kit sg13g2_buf_1; VREF through 1 kohm with 2 pF at the pin.
+     - Every bench deck.
+   * - F7
+     - The whole sign-off took 216 CPU-minutes, too long for a 2-core host.
+     - medium
+     - Filter bypass until BIAS_OK; short 1.2 V wake runs; 10 nH alone of ``lsweep`` in CI.
+     - ``/usr/bin/time`` of ``make test``, in the README.
+   * - F8
+     - Gate leakage of the MOS filter capacitors through the filter resistors drifted the period by up to 2 %.
+     - high
+     - Leakage times resistance under 0.6 mV at ff_hot; no bench's initial condition holds the bypass.
+     - ``startup``: row ``startup_drift``.
+   * - F9
+     - The plan's CPU budget did not add up to its cuts.
+     - medium
+     - A budget table of runs and minutes, capped at 180 CPU-minutes.
+     - ``/usr/bin/time`` of ``make test``, in the README.
+   * - F10
+     - No damper reaches Q 2 on the ties' mode without a path to the sources.
+     - medium
+     - Row ``pdn_ties_q`` retired, as the specification forbids such a path; the mode is left to the package.
+     - ``bounce_fstep``; ``tie_isolation`` with the clamps in place.
+   * - F11
+     - An ideal twin in the same deck solves at the same time points, so its floor reads zero.
+     - medium
+     - The floor copy's EN lies 0.37 of a period later.
+     - ``lsweep``.
+   * - F12
+     - PD 260 ps into a high phase cut it to 79 %; PD before a rise let a 10 to 24 % runt out.
+     - high
+     - PD is taken like EN falling; the gate's SLEEP powers the bias and ring down once CLK_EN is low.
+     - ``pdstop``: rows ``pd_stop_pulse``, ``pd_out_low``; the gate's RTL bench at every phase.
+   * - F13
+     - At a 0.1 ns step the settled period scatters 1 %, so ``startup_settle`` measured the step.
+     - medium
+     - 20 ps steps while the ring runs; a coarse step only while it is parked.
+     - Rows ``wake_floor``, ``bounce_floor``, ``startup_floor``; ``pdstop`` prints its floor.
