@@ -34,7 +34,7 @@ clb BOUT 0 200f
 
 .save v(AOUT) v(BOUT) v(xa.clk) v(xb.clk) v(AVDD) v(AVSS) v(AEN) v(xa.pbias) v(xa.nbias) v(xa.iref)
 + v(xa.xmirror.nbr) v(xb.pbias) v(xb.nbias) v(xb.iref) v(xb.xmirror.nbr)
-.tran 20p 190n
+.tran 20p 145n
 .control
 set num_threads=1
 run

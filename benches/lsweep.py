@@ -69,7 +69,7 @@ clt TOUT 0 200f
 
 .ic v(xi.bias_ok)=0 v(xj.bias_ok)=0 v(xs.bias_ok)=0 v(xt.bias_ok)=0
 .save v(IOUT) v(JOUT) v(SOUT) v(TOUT) v(xi.clk) v(xj.clk) v(xs.clk) v(xt.clk) v(IEN) v(JEN)
-.tran 20p 195n
+.tran 20p 145n
 .control
 set num_threads=1
 run
