@@ -1,28 +1,3 @@
-// goltick_gate: starts and stops the ring and passes its clock after eight edges.
-//
-// Architecture, Blocks item 5, and its mode table; design review R1, R2, R3, R8.
-//   clk      the ring's CLK: low while the ring is parked, first rising edge half a
-//            period after RUN rises.
-//   en       1 runs the clock.
-//   pd       1 powers down at once, over everything.
-//   bias_ok  1 once the bias and its filters have settled (goltick_mirror).
-//   run      to the ring's stage-1 NAND. Set at once by EN with BIAS_OK (the ring is
-//            parked, so this cuts nothing); cleared on a rising edge of CLK with EN
-//            low (stage 1 is high then, so the last pulse is whole).
-//   clk_en   to the ring's output gate, GCLK = CLK and CLK_EN. Rises on the falling
-//            edge of CLK after the eighth rising edge, so GCLK passes CLK from its
-//            ninth rising edge on; falls on the falling edge of CLK after RUN falls.
-//            It changes only while CLK is low, so GCLK never carries a runt pulse.
-//
-// PD high or BIAS_OK low clears RUN, CLK_EN and the counter asynchronously, whatever
-// state the flops power up in. The counter is held clear while RUN is low, so it
-// counts eight edges again at the next wake.
-//
-// Mapping (the gate's synthesis script, on the kit's typical Liberty): RUN is the
-// kit's one flop with both set and clear (its scan input tied off); the three COUNT
-// flops sit behind the kit's clock gate, enabled by not DONE, while DONE holds itself
-// (D = DONE or COUNT = 7); CLK_EN is a reset flop on the inverted CLK.
-
 `timescale 1ns / 1ps
 
 module goltick_gate (
@@ -31,32 +6,33 @@ module goltick_gate (
     input  logic pd,
     input  logic bias_ok,
     output logic run,
-    output logic clk_en
+    output logic clk_en,
+    output logic sleep
 );
 
-  // OK: the bias has settled and the block is not powered down. Its low level
-  // clears RUN and CLK_EN, and through RUN the counter.
-  logic ok;
-  assign ok = bias_ok & ~pd;
+  // power-down request
+  // A PD edge of any width sets it; it clears only once PD is low and the bias has
+  // gone down, so a short pulse still takes the bias through a whole restart.
+  logic request;
+  goltick_gate_latch u_request (
+      .set  (pd),
+      .clr_n(pd | bias_ok),
+      .q    (request)
+  );
 
-  // Wake request: EN sets RUN at once, but only with OK.
+  // run: set at once by EN while the ring is parked, cleared on a rising CLK edge
   logic wake;
-  assign wake = en & ok;
+  assign wake = en & bias_ok & ~request;
 
-  // RUN: set while WAKE is high, cleared while OK is low (the two never meet, as
-  // WAKE implies OK), and otherwise cleared by a rising edge of CLK (D = 0).
   goltick_gate_srff u_run (
       .clk  (clk),
       .d    (1'b0),
       .set_n(~wake),
-      .clr_n(ok),
+      .clr_n(bias_ok),
       .q    (run)
   );
 
-  // Edge counter: counts rising edges of CLK while RUN is high, held clear while RUN
-  // is low. The eighth edge sets DONE (COUNT wraps to 0), and DONE stops the counter.
-  // The synthesis script turns the enable (not DONE) into the kit's clock gate, so
-  // the COUNT flops see no clock once the gate passes CLK.
+  // edge counter
   logic [2:0] count;
   logic       done;
   always_ff @(posedge clk or negedge run) begin
@@ -69,14 +45,12 @@ module goltick_gate (
     end
   end
 
-  // CLK_EN: takes DONE and RUN on each falling edge of CLK, so it rises on the falling
-  // edge after the eighth rising edge and falls on the falling edge after RUN falls
-  // (RUN falls a clock-to-output delay after a rising edge, half a period before).
-  // Lint waiver SYNCASYNCNET: RUN clears the counter asynchronously and is also
-  // CLK_EN's data on purpose, so that the stop does not wait for the counter's clear.
+  // clock enable, changed only while CLK is low
+  // RUN clears the counter and is also CLK_EN's data, so that a stop does not
+  // wait for the counter's clear (lint waiver SYNCASYNCNET).
   /* verilator lint_off SYNCASYNCNET */
-  always_ff @(negedge clk or negedge ok) begin
-    if (!ok) begin
+  always_ff @(negedge clk or negedge bias_ok) begin
+    if (!bias_ok) begin
       clk_en <= 1'b0;
     end else begin
       clk_en <= done & run;
@@ -84,15 +58,29 @@ module goltick_gate (
   end
   /* verilator lint_on SYNCASYNCNET */
 
+  // sleep once the clock is shut, or after a timeout should the clock have stopped
+  // The timeout must outlast the slowest normal stop (1.5 periods at 350 MHz) at the
+  // fast corner and stay within 20 ns at the slow one. A cleared request leaves the
+  // line high for its own delay, so a new PD then gets SLEEP at once; that is safe,
+  // as the clear needed BIAS_OK low, which parks the ring for the bias timer's rerun.
+  logic timeout;
+  goltick_gate_delay #(
+      .STAGES(28)
+  ) u_timeout (
+      .a(request),
+      .y(timeout)
+  );
+
+  assign sleep = request & ((~run & ~clk_en) | timeout);
+
 endmodule
 
-// Flop on the rising clock with asynchronous set and clear, both active low (clear
-// wins here; the gate never asserts both, as SET_N low needs OK high). Yosys infers no flop with two asynchronous controls from SystemVerilog, so the
-// synthesis script reads this module as a black box and maps it onto the kit's
-// sg13g2_sdfbbp_1 with its scan enable and scan data tied low.
-// Lint waiver DECLFILENAME: this flop serves the gate alone, so it stays in the
-// gate's file (one block a file).
+// The three modules below are read as black boxes by the synthesis script and mapped
+// onto kit cells there. They stay in the gate's file because they serve it alone
+// (lint waiver DECLFILENAME).
 /* verilator lint_off DECLFILENAME */
+
+// rising-edge flop with asynchronous set and clear (sg13g2_sdfbbp_1)
 module goltick_gate_srff (
     input  logic clk,
     input  logic d,
@@ -112,4 +100,36 @@ module goltick_gate_srff (
   end
 
 endmodule
+
+// set latch with clear (sg13g2_dlhrq_1, D high, GATE = set)
+module goltick_gate_latch (
+    input  logic set,
+    input  logic clr_n,
+    output logic q
+);
+
+  always_latch begin
+    if (!clr_n) begin
+      q = 1'b0;
+    end else if (set) begin
+      q = 1'b1;
+    end
+  end
+
+endmodule
+
+// delay line of sg13g2_dlygate4sd3_1 cells
+// The delay below is one cell's rise at the typical corner; corners are checked on
+// the kit's cell SPICE, not here.
+module goltick_gate_delay #(
+    parameter int STAGES = 1
+) (
+    input  logic a,
+    output logic y
+);
+
+  assign #(STAGES * 0.35) y = a;
+
+endmodule
+
 /* verilator lint_on DECLFILENAME */

@@ -8,7 +8,7 @@ Reads the mapped netlist that synth/goltick_gate.tcl writes (Yosys JSON) and the
 pin name in the order of the kit's .subckt line (outputs, inputs, then VDD VSS).
 Yosys's own write_spice takes the Liberty's pin order, which differs.
 
-The subcircuit's pins are fixed by the project: CLK EN PD BIAS_OK RUN CLK_EN VDD VSS.
+The subcircuit's pins are fixed by the project: CLK EN PD BIAS_OK RUN CLK_EN SLEEP VDD VSS.
 The kit's cells are not included: a bench includes the kit's cell SPICE itself.
 Python 3 standard library only.
 """
@@ -20,7 +20,7 @@ import re
 import sys
 
 TOP = "goltick_gate"
-PINS = ["CLK", "EN", "PD", "BIAS_OK", "RUN", "CLK_EN"]  # then VDD VSS
+PINS = ["CLK", "EN", "PD", "BIAS_OK", "RUN", "CLK_EN", "SLEEP"]  # then VDD VSS
 SUPPLIES = ["VDD", "VSS"]
 OUTPUTS = {"Q", "Q_N", "X", "Y", "Z", "L_HI", "L_LO", "GCLK"}  # the kit's output pin names
 RTL = "rtl/goltick_gate.sv"

@@ -3,26 +3,60 @@
 * Pins connect by name in the order of the kit's cell SPICE .subckt lines.
 * The kit's cells tie their wells to VDD and VSS (the gate is the exception
 * to the tie rule). Include the kit's sg13g2_stdcell.spice beside this file.
-* 19 cells, 286 MOS: and2_1 x1 dfrbpq_1 x5 inv_1 x4 lgcp_1 x1 nand2_1 x2 nor2b_1 x1 o21ai_1 x1 sdfbbp_1 x1 tielo x1 xnor2_1 x1 xor2_1 x1
+* 53 cells, 552 MOS: a21oi_1 x1 and2_1 x1 dfrbpq_1 x5 dlhrq_1 x1 dlygate4sd3_1 x28 inv_1 x6 lgcp_1 x1 nand2_1 x1 nand3_1 x1 o21ai_1 x1 or2_1 x2 sdfbbp_1 x1 tiehi x1 tielo x1 xnor2_1 x1 xor2_1 x1
 
-.subckt goltick_gate CLK EN PD BIAS_OK RUN CLK_EN VDD VSS
-xinv_1 n9 count0 VDD VSS sg13g2_inv_1
-xinv_1_2 n11 count2 VDD VSS sg13g2_inv_1
-xinv_1_3 n13 done VDD VSS sg13g2_inv_1
-xinv_1_4 n14 CLK VDD VSS sg13g2_inv_1
-xnand2_1 n16 count1 count0 VDD VSS sg13g2_nand2_1
-xxor2_1 n17 count1 count0 VDD VSS sg13g2_xor2_1
-xxnor2_1 n18 count2 n16 VDD VSS sg13g2_xnor2_1
-xo21ai_1 n19 n11 n16 n13 VDD VSS sg13g2_o21ai_1
-xok ok PD BIAS_OK VDD VSS sg13g2_nor2b_1
-xnand2_1_2 n21 EN ok VDD VSS sg13g2_nand2_1
-xand2_1 n22 done RUN VDD VSS sg13g2_and2_1
-xlgcp_1 n23 CLK n13 VDD VSS sg13g2_lgcp_1
-xcount0 count0 n23 n9 RUN VDD VSS sg13g2_dfrbpq_1
-xcount1 count1 n23 n17 RUN VDD VSS sg13g2_dfrbpq_1
-xcount2 count2 n23 n18 RUN VDD VSS sg13g2_dfrbpq_1
-xdone done CLK n19 RUN VDD VSS sg13g2_dfrbpq_1
-xclk_en CLK_EN n14 n22 ok VDD VSS sg13g2_dfrbpq_1
-xtielo n24 VDD VSS sg13g2_tielo
-xrun RUN nc_run_q_n CLK n24 ok n24 n24 n21 VDD VSS sg13g2_sdfbbp_1
+.subckt goltick_gate CLK EN PD BIAS_OK RUN CLK_EN SLEEP VDD VSS
+xinv_1 n10 count0 VDD VSS sg13g2_inv_1
+xinv_1_2 n12 count2 VDD VSS sg13g2_inv_1
+xinv_1_3 n14 done VDD VSS sg13g2_inv_1
+xinv_1_4 n16 request VDD VSS sg13g2_inv_1
+xinv_1_5 n18 timeout VDD VSS sg13g2_inv_1
+xinv_1_6 n19 CLK VDD VSS sg13g2_inv_1
+xnand2_1 n21 count1 count0 VDD VSS sg13g2_nand2_1
+xxor2_1 n22 count1 count0 VDD VSS sg13g2_xor2_1
+xxnor2_1 n23 count2 n21 VDD VSS sg13g2_xnor2_1
+xand2_1 n24 done RUN VDD VSS sg13g2_and2_1
+xo21ai_1 n25 n12 n21 n14 VDD VSS sg13g2_o21ai_1
+xnand3_1 n26 EN n16 BIAS_OK VDD VSS sg13g2_nand3_1
+xor2_1 n27 RUN CLK_EN VDD VSS sg13g2_or2_1
+xsleep SLEEP n18 n27 n16 VDD VSS sg13g2_a21oi_1
+xor2_1_2 n28 BIAS_OK PD VDD VSS sg13g2_or2_1
+xlgcp_1 n29 CLK n14 VDD VSS sg13g2_lgcp_1
+xcount0 count0 n29 n10 RUN VDD VSS sg13g2_dfrbpq_1
+xcount1 count1 n29 n22 RUN VDD VSS sg13g2_dfrbpq_1
+xcount2 count2 n29 n23 RUN VDD VSS sg13g2_dfrbpq_1
+xdone done CLK n25 RUN VDD VSS sg13g2_dfrbpq_1
+xclk_en CLK_EN n19 n24 BIAS_OK VDD VSS sg13g2_dfrbpq_1
+xtiehi n30 VDD VSS sg13g2_tiehi
+xtielo n31 VDD VSS sg13g2_tielo
+xrequest request n30 PD n28 VDD VSS sg13g2_dlhrq_1
+xrun RUN nc_run_q_n CLK n31 BIAS_OK n31 n31 n26 VDD VSS sg13g2_sdfbbp_1
+xu_timeout_tap1 u_timeout_tap1 request VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap11 u_timeout_tap11 u_timeout_tap10 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap12 u_timeout_tap12 u_timeout_tap11 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap13 u_timeout_tap13 u_timeout_tap12 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap14 u_timeout_tap14 u_timeout_tap13 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap15 u_timeout_tap15 u_timeout_tap14 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap16 u_timeout_tap16 u_timeout_tap15 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap17 u_timeout_tap17 u_timeout_tap16 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap18 u_timeout_tap18 u_timeout_tap17 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap19 u_timeout_tap19 u_timeout_tap18 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap20 u_timeout_tap20 u_timeout_tap19 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap2 u_timeout_tap2 u_timeout_tap1 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap21 u_timeout_tap21 u_timeout_tap20 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap22 u_timeout_tap22 u_timeout_tap21 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap23 u_timeout_tap23 u_timeout_tap22 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap24 u_timeout_tap24 u_timeout_tap23 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap25 u_timeout_tap25 u_timeout_tap24 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap26 u_timeout_tap26 u_timeout_tap25 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap27 u_timeout_tap27 u_timeout_tap26 VDD VSS sg13g2_dlygate4sd3_1
+xtimeout timeout u_timeout_tap27 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap3 u_timeout_tap3 u_timeout_tap2 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap4 u_timeout_tap4 u_timeout_tap3 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap5 u_timeout_tap5 u_timeout_tap4 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap6 u_timeout_tap6 u_timeout_tap5 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap7 u_timeout_tap7 u_timeout_tap6 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap8 u_timeout_tap8 u_timeout_tap7 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap9 u_timeout_tap9 u_timeout_tap8 VDD VSS sg13g2_dlygate4sd3_1
+xu_timeout_tap10 u_timeout_tap10 u_timeout_tap9 VDD VSS sg13g2_dlygate4sd3_1
 .ends goltick_gate

@@ -14,31 +14,50 @@ if {[info exists ::env(GATE_BUILD)]} {
 }
 file mkdir $out
 
-# RUN needs a flop with both an asynchronous set and an asynchronous clear, which
-# Yosys does not infer from SystemVerilog. The RTL keeps it in goltick_gate_srff,
-# read here as a black box and mapped by this small map onto the kit's
-# sg13g2_sdfbbp_1: scan enable and scan data low, Q_N unused.
+# Three RTL modules are read as black boxes and mapped onto kit cells by this small
+# map. RUN needs a flop with both an asynchronous set and clear, which Yosys does not
+# infer (sg13g2_sdfbbp_1, scan enable and scan data low, Q_N unused). The request is
+# the kit's reset latch with its data high. The timeout is a row of delay cells, as
+# many as the RTL's STAGES.
 set map_text {
 module goltick_gate_srff (input clk, input d, input set_n, input clr_n, output q);
   sg13g2_sdfbbp_1 _TECHMAP_REPLACE_ (
     .CLK(clk), .D(d), .SCD(1'b0), .SCE(1'b0),
     .SET_B(set_n), .RESET_B(clr_n), .Q(q), .Q_N());
 endmodule
+
+module goltick_gate_latch (input set, input clr_n, output q);
+  sg13g2_dlhrq_1 _TECHMAP_REPLACE_ (.D(1'b1), .GATE(set), .RESET_B(clr_n), .Q(q));
+endmodule
+
+module goltick_gate_delay (input a, output y);
+  parameter STAGES = 1;
+  wire [STAGES:0] tap;
+  assign tap[0] = a;
+  assign y = tap[STAGES];
+  genvar i;
+  generate
+    for (i = 0; i < STAGES; i = i + 1) begin : stage
+      sg13g2_dlygate4sd3_1 cell (.A(tap[i]), .X(tap[i + 1]));
+    end
+  endgenerate
+endmodule
 }
-set map_file [file tempfile map_path goltick_gate_srff_map.v]
+set map_file [file tempfile map_path goltick_gate_map.v]
 puts $map_file $map_text
 close $map_file
 yosys read_verilog $map_path
 file delete $map_path
-yosys design -stash srff_map
+yosys design -stash cell_map
 
 # The kit's cells as black boxes, then the RTL.
 yosys read_liberty -lib $lib
-yosys read_slang --blackboxed-module goltick_gate_srff rtl/goltick_gate.sv
+yosys read_slang --blackboxed-module goltick_gate_srff --blackboxed-module goltick_gate_latch \
+    --blackboxed-module goltick_gate_delay rtl/goltick_gate.sv
 yosys hierarchy -check -top goltick_gate
 
 yosys synth -top goltick_gate -flatten
-yosys techmap -map %srff_map
+yosys techmap -map %cell_map
 # The counter's enable (not DONE) becomes one kit clock gate, sg13g2_lgcp_1 (latch
 # open while CLK is low, GCLK = CLK and the latched enable), in front of the three
 # COUNT flops, so that they stop toggling once DONE is set (DONE's own enable folds
@@ -48,7 +67,8 @@ yosys clockgate -pos sg13g2_lgcp_1 GATE:CLK:GCLK -min_net_size 3
 yosys dfflibmap -liberty $lib
 yosys abc -liberty $lib
 yosys opt_clean
-# One tie cell for every constant input (RUN's D, scan data and scan enable).
+# One tie cell for every constant input (RUN's D, scan data and scan enable, the
+# request's data).
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
 yosys check -assert -noinit
