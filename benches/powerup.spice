@@ -1,0 +1,74 @@
+* powerup: the supply ramps with PD low and EN high, every flop of the gate pushed to its set state on the way
+.include spice/goltick.spice
+.include benches/package.spice
+.include benches/drive.spice
+.param lpin=2n
+
+* supplies and ties ramp together in 1 us, on their package pins
+vvdd BVDD 0 pwl(0 0 1u {vdd})
+vvnw BVNW 0 pwl(0 0 1u {vdd})
+xpvdd BVDD VDD 0 goltick_pin lpin={lpin}
+xpvnw BVNW VNW 0 goltick_pin lpin={lpin}
+xpvss 0 VSS 0 goltick_pin lpin={lpin}
+xpvsub 0 VSUB 0 goltick_pin lpin={lpin}
+
+* inputs, the board's logic on the same ramp
+vdrv VDRV 0 pwl(0 0 1u {vdd})
+xvref VREF goltick_vref
+vpd PDI 0 0
+xpd PDI PD VDRV goltick_logic
+ven ENI 0 pwl(0 0 1u {vdd})
+xen ENI EN VDRV goltick_logic
+
+xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
+cload CLK_OUT 0 200f
+
+* set push: 20 uA into each flop's storage nodes until the ramp reaches 0.8 of the supply, as a flop that
+* comes up set would; it ends smoothly at 0.8 to 0.85 us
+bset SET 0 v = 20u * max(0, min(1, (0.85u - time) / 50n))
+bs1 0 xdut.xgate.xcount0.net5 i = v(SET)
+bs2 0 xdut.xgate.xcount0.net4 i = v(SET)
+bs3 xdut.xgate.xcount0.net2 0 i = v(SET)
+bs4 xdut.xgate.xcount0.net6 0 i = v(SET)
+bs5 0 xdut.xgate.xcount1.net5 i = v(SET)
+bs6 0 xdut.xgate.xcount1.net4 i = v(SET)
+bs7 xdut.xgate.xcount1.net2 0 i = v(SET)
+bs8 xdut.xgate.xcount1.net6 0 i = v(SET)
+bs9 0 xdut.xgate.xcount2.net5 i = v(SET)
+bs10 0 xdut.xgate.xcount2.net4 i = v(SET)
+bs11 xdut.xgate.xcount2.net2 0 i = v(SET)
+bs12 xdut.xgate.xcount2.net6 0 i = v(SET)
+bs13 0 xdut.xgate.xdone.net5 i = v(SET)
+bs14 0 xdut.xgate.xdone.net4 i = v(SET)
+bs15 xdut.xgate.xdone.net2 0 i = v(SET)
+bs16 xdut.xgate.xdone.net6 0 i = v(SET)
+bs17 0 xdut.xgate.xclk_en.net5 i = v(SET)
+bs18 0 xdut.xgate.xclk_en.net4 i = v(SET)
+bs19 xdut.xgate.xclk_en.net2 0 i = v(SET)
+bs20 xdut.xgate.xclk_en.net6 0 i = v(SET)
+bs21 0 xdut.xgate.xrequest.qint i = v(SET)
+bs22 xdut.xgate.xrequest.qint_b 0 i = v(SET)
+bs23 0 xdut.xgate.xrun.pre_q i = v(SET)
+bs24 xdut.xgate.xrun.DbbLatch2 0 i = v(SET)
+
+* bench timer from BIAS_OK, and 20 ps steps while the ring runs
+btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
+ctmr TMR 0 1p
+rtmr TMR 0 1e12
+bctl CTL 0 v = 1.2 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
+xstep CTL goltick_steplimit
+
+.save v(TMR) v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(VDD) v(SET) v(xdut.xgate.xcount0.net5) v(xdut.xgate.xcount1.net5) v(xdut.xgate.xcount2.net5) v(xdut.xgate.xdone.net5) v(xdut.xgate.xclk_en.net5) v(xdut.xgate.xrequest.qint) v(xdut.xgate.xrun.pre_q)
+* gear: the trapezoidal rule stalled at BIAS_OK's edge on the 1 ns parked step
+.options method=gear
+.tran 1n 20u
+.control
+set num_threads=1
+stop when v(tmr) > 0.17
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata powerup.dat v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(VDD) v(SET) v(xdut.xgate.xcount0.net5) v(xdut.xgate.xcount1.net5) v(xdut.xgate.xcount2.net5) v(xdut.xgate.xdone.net5) v(xdut.xgate.xclk_en.net5) v(xdut.xgate.xrequest.qint) v(xdut.xgate.xrun.pre_q)
+.endc
+.end
