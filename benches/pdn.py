@@ -5,6 +5,7 @@ the peak frequency over the width where |Z| stays above peak / sqrt(2). A peak a
 width that runs off the sweep, is an error, not a figure. For each tie (sub, well) at 2 and 10 nH: the isolation,
 20 log10(|V(source)| / |V(tie)|) at 500 MHz for a current driven into the source, and the smallest of the four.
 """
+import itertools
 import math
 import os
 import measure as m
@@ -55,17 +56,16 @@ def main():
             m.emit("rails_fpk_2to10nh_max_mhz", f_hi / 1e6)
 
     worst = None
-    for tie in ("sub", "well"):
-        for lp in ISOLATION_INDUCTANCES:
-            name = f"pdn_{tie}_{lp}.dat"
-            w = m.read_wrdata(os.path.join(d, name), ["source", "tie"])
-            if len(w["time"]) != 1 or abs(w["time"][0] / CLOCK_HZ - 1) > 1e-6:
-                raise m.MeasureError(f"{name} is not one point at {CLOCK_HZ:.3e} Hz")
-            if w["tie"][0] <= 0 or w["source"][0] <= 0:
-                raise m.MeasureError(f"{name}: a zero magnitude, the injection reached nothing")
-            iso = 20 * math.log10(w["source"][0] / w["tie"][0])
-            m.emit(f"iso_{tie}_{lp.replace('n', 'nh')}_db", iso)
-            worst = iso if worst is None else min(worst, iso)
+    for tie, lp, state in itertools.product(("sub", "well"), ISOLATION_INDUCTANCES, ("pd1", "pd0")):
+        name = f"pdn_{tie}_{lp}_{state}.dat"
+        w = m.read_wrdata(os.path.join(d, name), ["source", "tie"])
+        if len(w["time"]) != 1 or abs(w["time"][0] / CLOCK_HZ - 1) > 1e-6:
+            raise m.MeasureError(f"{name} is not one point at {CLOCK_HZ:.3e} Hz")
+        if w["tie"][0] <= 0 or w["source"][0] <= 0:
+            raise m.MeasureError(f"{name}: a zero magnitude, the injection reached nothing")
+        iso = 20 * math.log10(w["source"][0] / w["tie"][0])
+        m.emit(f"iso_{tie}_{lp.replace('n', 'nh')}_{'off' if state == 'pd1' else 'on'}_db", iso)
+        worst = iso if worst is None else min(worst, iso)
     m.emit("iso_min_db", worst)
 
 

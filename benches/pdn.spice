@@ -5,8 +5,8 @@
 *   ties    0.5 A from VNW into VDD and 0.5 A from VSUB into VSS, read per ampere as the sources against the ties
 *   sub     1 A from the board ground into VSS, at 500 MHz; VSUB read against VSS
 *   well    1 A from the board ground into VDD, at 500 MHz; VNW read against VDD
-* Everything is taken powered down (PD high), where the operating point is clean. Note that the bias blocks'
-* MOS capacitors couple the sources to the ties more once the bias is on and their channels are inverted.
+* The rails and ties modes are taken powered down (PD high); the isolation both powered down and with the bias
+* on and the ring parked (PD low, EN low).
 * The ties' mode has no row: without a path from the ties to the sources nothing on chip can damp it, so its
 * Q is printed for the record only.
 .include spice/goltick.spice
@@ -18,9 +18,14 @@ xpvdd BVDD VDD 0 goltick_pin lpin={lpin}
 xpvnw BVNW VNW 0 goltick_pin lpin={lpin}
 xpvss 0 VSS 0 goltick_pin lpin={lpin}
 xpvsub 0 VSUB 0 goltick_pin lpin={lpin}
-vref VREF 0 0.2
-vpd PD 0 {vdd}
-ven EN 0 0
+.include benches/drive.spice
+.param pdlevel=1
+vdrv VDRV 0 {vdd}
+xvref VREF goltick_vref
+vpd PDI 0 {pdlevel*vdd}
+xpd PDI PD VDRV goltick_logic
+ven ENI 0 0
+xen ENI EN VDRV goltick_logic
 xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
 cload CLK_OUT 0 200f
 irails VSS VDD dc 0 ac {rails}
@@ -51,7 +56,9 @@ foreach lp 1n 2n 5n 10n
   wrdata pdn_ties_{$lp}.dat zt
 end
 
-* isolation at the clock frequency
+* isolation at the clock frequency, powered down and running
+foreach state 1 0
+alterparam pdlevel=$state
 foreach lp 2n 10n
   alterparam lpin=$lp
   alterparam rails=0
@@ -62,14 +69,15 @@ foreach lp 2n 10n
   ac lin 1 500meg 500meg
   let source = mag(v(vss))
   let tie = mag(v(vsub))
-  wrdata pdn_sub_{$lp}.dat source tie
+  wrdata pdn_sub_{$lp}_pd{$state}.dat source tie
   alterparam sub=0
   alterparam well=1
   reset
   ac lin 1 500meg 500meg
   let source = mag(v(vdd))
   let tie = mag(v(vnw))
-  wrdata pdn_well_{$lp}.dat source tie
+  wrdata pdn_well_{$lp}_pd{$state}.dat source tie
+end
 end
 .endc
 .end

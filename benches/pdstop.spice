@@ -40,8 +40,8 @@ xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
 cload CLK_OUT 0 200f
 .ic v(xdut.bias_ok)=0
 
-* 20 ps steps from BIAS_OK until the ring has parked after PD
-bctl CTL 0 v = 1.2 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * max(0, min(1, (v(AT) + v(WID) + 0.015 - v(TMR)) / 0.0005))
+* about 0.5 ns steps while BIAS_OK is low, 20 ps from BIAS_OK until the ring has parked after PD
+bctl CTL 0 v = 0.3 + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, (v(AT) + v(WID) + 0.015 - v(TMR)) / 0.0005)) - 0.3)
 xstep CTL goltick_steplimit
 
 .save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(EN) v(CNT)

@@ -51,11 +51,11 @@ bs22 xdut.xgate.xrequest.qint_b 0 i = v(SET)
 bs23 0 xdut.xgate.xrun.pre_q i = v(SET)
 bs24 xdut.xgate.xrun.DbbLatch2 0 i = v(SET)
 
-* bench timer from BIAS_OK, and 20 ps steps while the ring runs
+* bench timer from BIAS_OK; about 0.5 ns steps before BIAS_OK, 20 ps after it
 btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 ctmr TMR 0 1p
 rtmr TMR 0 1e12
-bctl CTL 0 v = 1.2 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
+bctl CTL 0 v = 0.3 + 0.9 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 xstep CTL goltick_steplimit
 
 .save v(TMR) v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(VDD) v(SET) v(xdut.xgate.xcount0.net5) v(xdut.xgate.xcount1.net5) v(xdut.xgate.xcount2.net5) v(xdut.xgate.xdone.net5) v(xdut.xgate.xclk_en.net5) v(xdut.xgate.xrequest.qint) v(xdut.xgate.xrun.pre_q)

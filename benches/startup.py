@@ -20,7 +20,7 @@ def main():
         raise m.MeasureError("BIAS_OK never rose")
     t_ok = ok_rise[0]
     t_end = t[-1]
-    if t_end < t_ok + 10e-6:
+    if t_end < t_ok + 15e-6:
         raise m.MeasureError(f"the run ended {(t_end - t_ok) * 1e6:.2f} us after BIAS_OK, before the filters settled")
     early = m.crossings(t, d["clk_out"], half, True, t_to=t_ok)
     c = m.clock_figures(t, d["xdut.clk"], d["clk_out"], vdd, t_ok, t_ok + 160e-9)

@@ -29,8 +29,8 @@ xen ENI EN VDRV goltick_logic
 xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
 cload CLK_OUT 0 200f
 
-* 20 ps steps from BIAS_OK until the ring has parked again
-bctl CTL 0 v = 1.2 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * max(0, min(1, (0.18 - v(TMR)) / 0.005))
+* about 0.5 ns steps before BIAS_OK, 20 ps from BIAS_OK until the ring has parked again
+bctl CTL 0 v = 0.3 + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, (0.18 - v(TMR)) / 0.005)) - 0.3)
 xstep CTL goltick_steplimit
 
 .save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(TMR) v(VDD) v(VSS) v(xdut.pbias) v(xdut.nbias)
@@ -40,8 +40,8 @@ xstep CTL goltick_steplimit
 .tran 1n 40u
 .control
 set num_threads=1
-* five filter time constants of 2.3 us after BIAS_OK
-stop when v(tmr) > 11.7
+* five time constants of the slowest filter (53 kHz, 3.0 us) after BIAS_OK
+stop when v(tmr) > 15.2
 run
 set wr_singlescale
 set wr_vecnames

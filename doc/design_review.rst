@@ -63,7 +63,7 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - A tie pin open at the board forward-biases the sources into their wells.
      - high
      - Clamps from VDD to VNW and from VSUB to VSS in goltick_buffer, off within 0.3 V.
-     - ``tiefault``: row ``tie_open_bias``.
+     - ``tiefault``: row ``tiefault_forward``.
    * - S1
      - Sources against their separately pinned ties resonate near 2 GHz, Q 5 to 9.
      - medium
@@ -93,7 +93,7 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - The RC dampers from source to tie cut the ties' isolation to 4.2 dB at 10 nH.
      - high
      - Dampers removed; only junctions and the R9 clamps join a tie to a source.
-     - ``pdn``: row ``tie_isolation``; planted fault ``tie_dampers``.
+     - ``pdn``: row ``pdn_tie_isolation``, powered down and running; planted fault ``tie_dampers``.
    * - F4
      - Not a fault: the bias filter's noise, recomputed, lies inside its budget.
      - none
@@ -128,7 +128,7 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - No damper reaches Q 2 on the ties' mode without a path to the sources.
      - medium
      - Row ``pdn_ties_q`` retired, as the specification forbids such a path; the mode is left to the package.
-     - ``bounce_fstep``; ``tie_isolation`` with the clamps in place.
+     - ``bounce_fstep``; ``pdn_tie_isolation`` with the clamps in place.
    * - F11
      - An ideal twin in the same deck solves at the same time points, so its floor reads zero.
      - medium
