@@ -45,8 +45,8 @@ bctl CTL 0 v = 0.3 + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) *
 xstep CTL goltick_steplimit
 
 .save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(EN) v(CNT)
-* gear: the trapezoidal rule stalled at BIAS_OK's edge on the 1 ns parked step
-.options method=gear
+* gear and KLU: with the trapezoidal rule, or gear alone, the run stalled at BIAS_OK's edge on a parked step
+.options method=gear klu
 .tran 1n 60u
 .control
 set num_threads=1

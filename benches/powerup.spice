@@ -59,8 +59,8 @@ bctl CTL 0 v = 0.3 + 0.9 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vd
 xstep CTL goltick_steplimit
 
 .save v(TMR) v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(VDD) v(SET) v(xdut.xgate.xcount0.net5) v(xdut.xgate.xcount1.net5) v(xdut.xgate.xcount2.net5) v(xdut.xgate.xdone.net5) v(xdut.xgate.xclk_en.net5) v(xdut.xgate.xrequest.qint) v(xdut.xgate.xrun.pre_q)
-* gear: the trapezoidal rule stalled at BIAS_OK's edge on the 1 ns parked step
-.options method=gear
+* gear and KLU: with the trapezoidal rule, or gear alone, the run stalled at BIAS_OK's edge on a parked step
+.options method=gear klu
 .tran 1n 20u
 .control
 set num_threads=1

@@ -35,8 +35,8 @@ xstep CTL goltick_steplimit
 
 .save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(TMR) v(VDD) v(VSS) v(xdut.pbias) v(xdut.nbias)
 + v(xdut.iref) v(xdut.xmirror.nbr)
-* gear: the trapezoidal rule stalled at BIAS_OK's edge on the 1 ns parked step
-.options method=gear
+* gear and KLU: with the trapezoidal rule, or gear alone, the run stalled at BIAS_OK's edge on a parked step
+.options method=gear klu
 .tran 1n 40u
 .control
 set num_threads=1

@@ -21,10 +21,10 @@ def cycle_mean_drift(t, bias, edges):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     d = m.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "tiefault.dat"),
-                      ["en", "aout", "bout", "avdd", "avss", "avnw", "avsub", "bvdd2", "bvss", "bvnw2", "bvsub"])
+                      ["aen", "aout", "bout", "avdd", "avss", "avnw", "avsub", "bvdd2", "bvss", "bvnw2", "bvsub"])
     t = d["time"]
 
-    t_en = m.crossings(t, d["en"], vdd / 2, True)
+    t_en = m.crossings(t, d["aen"], vdd / 2, True)
     if not t_en:
         raise m.MeasureError("EN never rose")
     edges = {}

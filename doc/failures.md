@@ -4,6 +4,11 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 
 ## Ring (goltick_ring)
 
+- **The planned placement's wire load slowed tt to 458 MHz.** The ring alone on ideal 50 uA unit diodes ran at
+  489 MHz with 1 fF a node and 458 MHz with the 2 fF that a folded row at 7 um pitch gives. Fix: inverters at
+  2.4 um and 1.2 um: 480 MHz in the same deck, 366 to 580 MHz over the ten corner-supply runs at the corner
+  currents (ratio 1.58 against the plan's aim of 1.70).
+
 - **Frequency spread over the corners too wide for 350 to 650 MHz.** First cut: inverters at L = 0.13 um.
   With the corner currents of goltick_vtoi (43.4 uA at ss, 50 uA at tt, 59.8 uA at ff) the ten corner-supply runs
   spanned 364 to 615 MHz (ratio 1.69; ring bench with ideal unit diodes fed at those currents). Cause: with
@@ -48,6 +53,17 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 - **The first wake post script read no column**: ngspice names wrdata columns v(node) and i(source). Fix: the
   reader maps them to node and source#branch.
 - **The pdn deck's file names were taken as variables** (`$lp.dat` reads a variable lp.dat). Fix: `{$lp}.dat`.
+- **The startup bench stalled at BIAS_OK's edge** ('timestep too small', at xpvdd.mid) once its parked span ran
+  at a 1 ns step: at 23.2 us on the first-cut mirror (trapezoidal rule, with and without the step limit) and at
+  1.99 us (tt) and 1.61 us (ff_hot) on the present mirror with gear integration. A copy of the ff_hot deck stopped
+  at 1.63 us ran past the edge with gear and KLU. Fix: gear and KLU in startup, powerup and pdstop, and a step
+  limit of about 0.5 ns before BIAS_OK.
+- **A bench control that steps inside a time step stalls the solver.** The first startup deck switched its
+  timer and EN with comparisons in B sources. Fix: every bench control is a clamped linear ramp.
+- **The lsweep floor sits at the disturbances.** At 10 nH on the schematic, tt, the two ideal copies differ by
+  0.14 ps, against 0.39 ps (separate ties) and 0.13 ps (strapped): below ten floors, so no gain is read.
+- **bounce_fstep cannot reach 650 MHz at tt.** The bias saturates near 77 uA once VREF passes about 0.43 V
+  (operating points of the bias blocks at tt), so the top step is VREF = 0.4 V, about 600 MHz on the ring alone.
 
 ## Gate (goltick_gate)
 
