@@ -78,13 +78,4 @@ xgnc GN CLK GM VSUB sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=
 xgnd GM CLK_EN VSS VSUB sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xgip GCLK GN VDD VNW sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xgin GCLK GN VSS VSUB sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-
-* wire estimates, kit cparasitic
-xw1 S1 VSS cparasitic c={cw}
-xw2 S2 VSS cparasitic c={cw}
-xw3 S3 VSS cparasitic c={cw}
-xw4 S4 VSS cparasitic c={cw}
-xw5 S5 VSS cparasitic c={cw}
-xwc CLK VSS cparasitic c=3f
-xwg GCLK VSS cparasitic c=3f
 .ends goltick_ring

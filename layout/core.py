@@ -1,0 +1,343 @@
+import os
+
+import pya
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+          "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+          "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
+          "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0)}
+PINS = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126, "tm2": 134}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pcells = {}
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def place(cell, kind, x, y, **params):
+    # the kit's pcells are made one at a time and reused for equal parameters
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", params)
+    cell.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(x, y)))
+
+
+def label(cell, name, net, x, y):
+    number = PINS[name]
+    rect(cell, name, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cell.shapes(layout.layer(number, 2)).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    for purpose in (2, 25):
+        cell.shapes(layout.layer(number, purpose)).insert(pya.DText(net, pya.DTrans(x, y)))
+
+
+def via1(cell, x, y):
+    rect(cell, "v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, "m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    rect(cell, "m2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+
+
+def via2(cell, x, y):
+    rect(cell, "v2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    rect(cell, "m2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+    rect(cell, "m3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+
+
+def contact(cell, x, y):
+    rect(cell, "poly", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    rect(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(cell, "m1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
+
+
+def gate(cell, finger, length, edge, x, y):
+    """Poly from a finger's end at edge out to a contact at (x, y), with a jog."""
+    rect(cell, "poly", finger, edge, finger + length, y - 0.16 if y > edge else y + 0.16)
+    rect(cell, "poly", min(finger, x - 0.16), y - 0.16, max(finger + length, x + 0.16), y + 0.16)
+    contact(cell, x, y)
+
+
+def stripe(cell, x, y1, y2):
+    rect(cell, "m1", x - 0.08, y1, x + 0.08, y2)
+
+
+def vertical(cell, x, y1, y2):
+    rect(cell, "m2", x - 0.1, y1 - 0.145, x + 0.1, y2 + 0.145)
+
+
+def ring_of_taps(cell, x1, y1, x2, y2, width):
+    """Substrate ties on four sides, joined on Metal1 over their corners."""
+    place(cell, "ptap1", x1, y1, w=f"{x2 - x1:.2f}u", l=f"{width}u")
+    place(cell, "ptap1", x1, y2 - width, w=f"{x2 - x1:.2f}u", l=f"{width}u")
+    side = y2 - y1 - 2 * width - 1.0
+    place(cell, "ptap1", x1, y1 + width + 0.5, w=f"{width}u", l=f"{side:.2f}u")
+    place(cell, "ptap1", x2 - width, y1 + width + 0.5, w=f"{width}u", l=f"{side:.2f}u")
+    middle = width / 2
+    rect(cell, "m1", x1 + 0.1, y1 + middle - 0.1, x2 - 0.1, y1 + middle + 0.1)
+    rect(cell, "m1", x1 + 0.1, y2 - middle - 0.1, x2 - 0.1, y2 - middle + 0.1)
+    rect(cell, "m1", x1 + middle - 0.1, y1 + 0.1, x1 + middle + 0.1, y2 - 0.1)
+    rect(cell, "m1", x2 - middle - 0.1, y1 + 0.1, x2 - middle + 0.1, y2 - 0.1)
+
+
+# ring rows, bottom to top
+PITCH = 7.0
+SIDE = 3.8
+Y_VSS = (1.0, 1.6)
+Y_NBIAS, Y_PD = 2.15, 2.95
+Y_NSTARVE = 3.8
+Y_VN = (7.05, 7.35)
+Y_NDEV = 7.6
+Y_NROW = 9.4
+Y_TRACK = [9.65 + 0.42 * index for index in range(6)]
+Y_PROW = 12.0
+Y_PDEV = 12.6
+Y_VP = (15.25, 15.55)
+Y_PSTARVE = 15.8
+Y_PBIAS, Y_PDB = 22.18, 22.95
+Y_VDD = (23.5, 24.3)
+Y_NTAP = 24.8
+ORDER = [1, 5, 2, 4, 3]
+TRACK = {"S1": 0, "S2": 1, "S3": 2, "S4": 3, "S5": 4, "CLK": 5, "GN": 0}
+
+
+def ring_stage(cell, stage, x):
+    node, previous = f"S{stage}", f"S{5 if stage == 1 else stage - 1}"
+    ends = {}
+
+    # pmos starver, drain in the middle
+    place(cell, "pmos", x, Y_PSTARVE, w="12u", l="1u", ng="2")
+    top = Y_PSTARVE + 6.0
+    rect(cell, "poly", x + 0.34, top + 0.18, x + 2.72, top + 0.58)
+    contact(cell, x + 1.53, Y_PBIAS)
+    via1(cell, x + 1.53, Y_PBIAS)
+    stripe(cell, x + 0.15, top, Y_VDD[0] + 0.1)
+    stripe(cell, x + 2.91, top, Y_VDD[0] + 0.1)
+
+    # pmos pair on VP: input and twin (RUN in stage 1)
+    place(cell, "pmos", x + 0.8, Y_PDEV, w="4.8u", l="0.17u", ng="2")
+    rect(cell, "m1", x + 0.87, Y_VP[0], x + 2.13, Y_VP[1])
+    stripe(cell, x + 1.53, Y_VP[0], Y_PSTARVE + 0.1)
+    stripe(cell, x + 0.95, Y_PDEV + 2.3, Y_VP[1])
+    stripe(cell, x + 2.05, Y_PDEV + 2.3, Y_VP[1])
+    gate(cell, x + 1.14, 0.17, Y_PDEV, x + 0.45, Y_PROW)
+    via1(cell, x + 0.45, Y_PROW)
+    stripe(cell, x + 1.5, Y_PROW, Y_PDEV + 0.1)
+    via1(cell, x + 1.5, Y_PROW)
+    if stage == 1:
+        gate(cell, x + 1.69, 0.17, Y_PDEV, x + 3.2, Y_PROW)
+        via1(cell, x + 3.2, Y_PROW)
+    else:
+        gate(cell, x + 1.69, 0.17, Y_PDEV, x + 2.91, Y_PROW)
+        stripe(cell, x + 2.91, Y_PROW, Y_PSTARVE + 0.1)
+
+    # nmos starver, drain on the right
+    place(cell, "nmos", x, Y_NSTARVE, w="3u", l="1u", ng="1")
+    rect(cell, "poly", x + 0.34, Y_NSTARVE - 0.58, x + 1.69, Y_NSTARVE - 0.18)
+    contact(cell, x + 1.53, Y_NSTARVE - 0.38)
+    rect(cell, "m1", x + 1.43, Y_NBIAS, x + 1.63, Y_NSTARVE - 0.38)
+    via1(cell, x + 1.53, Y_NBIAS)
+    stripe(cell, x + 0.15, Y_VSS[0] + 0.1, Y_NSTARVE + 0.1)
+
+    # nmos input, a series pair with RUN in stage 1
+    if stage == 1:
+        place(cell, "nmos", x + 1.35, Y_NDEV, w="2.4u", l="0.17u", ng="2")
+        rect(cell, "m1", x + 1.45, Y_VN[0], x + 2.68, Y_VN[1])
+        stripe(cell, x + 2.6, Y_VN[0], Y_NDEV + 0.1)
+        gate(cell, x + 1.69, 0.17, Y_NDEV + 1.2, x + 0.45, Y_NROW)
+        gate(cell, x + 2.24, 0.17, Y_NDEV, x + 3.2, Y_NDEV - 0.45)
+        via1(cell, x + 3.2, Y_NDEV - 0.45)
+        vertical(cell, x + 3.2, Y_NDEV - 0.45, Y_PROW)
+        ends["RUN"] = (x + 3.2, Y_NDEV - 0.45)
+    else:
+        place(cell, "nmos", x + 0.8, Y_NDEV, w="1.2u", l="0.17u", ng="1")
+        rect(cell, "m1", x + 0.87, Y_VN[0], x + 1.61, Y_VN[1])
+        stripe(cell, x + 0.95, Y_VN[0], Y_NDEV + 0.1)
+        gate(cell, x + 1.14, 0.17, Y_NDEV + 1.2, x + 0.45, Y_NROW)
+    stripe(cell, x + 1.53, Y_NSTARVE + 2.9, Y_VN[1])
+    via1(cell, x + 0.45, Y_NROW)
+    stripe(cell, x + 1.5, Y_NDEV + 1.1, Y_NROW)
+
+    # the node on metal1 along the nmos row, out to the clamp and the tap
+    rect(cell, "m1", x + 1.4, Y_NROW - 0.15, x + SIDE + 1.6, Y_NROW + 0.15)
+    via1(cell, x + 1.5, Y_NROW)
+    vertical(cell, x + 0.45, Y_NROW, Y_PROW)
+    vertical(cell, x + 1.5, Y_NROW, Y_PROW)
+    via2(cell, x + 0.45, Y_TRACK[TRACK[previous]])
+    via2(cell, x + 1.5, Y_TRACK[TRACK[node]])
+    ends[previous] = x + 0.45
+    ends[node] = x + 1.5
+
+    # pd clamp: pmos to VDD on odd stages, nmos to VSS on even ones
+    clamp = x + SIDE
+    if stage % 2:
+        place(cell, "pmos", clamp, Y_PDEV, w="0.3u", l="0.13u", ng="1")
+        stripe(cell, clamp + 0.15, Y_PDEV + 0.2, Y_VDD[0] + 0.1)
+        gate(cell, clamp + 0.34, 0.13, Y_PDEV + 0.3, clamp + 0.66, Y_PDEV + 0.9)
+        rect(cell, "m1", clamp + 0.56, Y_PDEV + 0.9, clamp + 0.76, Y_PDB)
+        via1(cell, clamp + 0.66, Y_PDB)
+        stripe(cell, clamp + 0.66, Y_PROW, Y_PDEV + 0.1)
+        via1(cell, clamp + 0.66, Y_PROW)
+        vertical(cell, clamp + 0.66, Y_NROW, Y_PROW)
+        via1(cell, clamp + 0.66, Y_NROW)
+    else:
+        place(cell, "nmos", clamp, Y_NDEV, w="0.3u", l="0.13u", ng="1")
+        stripe(cell, clamp + 0.15, Y_VSS[0] + 0.1, Y_NDEV + 0.1)
+        gate(cell, clamp + 0.34, 0.13, Y_NDEV, clamp + 0.66, Y_NDEV - 0.6)
+        rect(cell, "m1", clamp + 0.56, Y_PD, clamp + 0.76, Y_NDEV - 0.6)
+        via1(cell, clamp + 0.66, Y_PD)
+        stripe(cell, clamp + 0.66, Y_NDEV + 0.2, Y_NROW)
+
+    # tap, or dummy tap, on the node
+    tap = x + SIDE + 1.3
+    place(cell, "pmos", tap, Y_PDEV, w="1.2u", l="0.13u", ng="1")
+    stripe(cell, tap + 0.15, Y_PDEV + 1.1, Y_VDD[0] + 0.1)
+    gate(cell, tap + 0.34, 0.13, Y_PDEV, tap + 0.15, Y_PROW)
+    via1(cell, tap + 0.15, Y_PROW)
+    stripe(cell, tap + 0.66, Y_PROW, Y_PDEV + 0.1)
+    via1(cell, tap + 0.66, Y_PROW)
+    place(cell, "nmos", tap, Y_NDEV, w="0.6u", l="0.13u", ng="1")
+    stripe(cell, tap + 0.15, Y_VSS[0] + 0.1, Y_NDEV + 0.1)
+    gate(cell, tap + 0.34, 0.13, Y_NDEV + 0.6, tap + 0.15, Y_NROW)
+    via1(cell, tap + 0.15, Y_NROW)
+    stripe(cell, tap + 0.66, Y_NDEV + 0.5, Y_NROW)
+    via1(cell, tap + 0.66, Y_NROW)
+    vertical(cell, tap + 0.15, Y_NROW, Y_PROW)
+    vertical(cell, tap + 0.66, Y_NROW, Y_PROW)
+    if stage == 5:
+        via2(cell, tap + 0.66, Y_TRACK[TRACK["CLK"]])
+        ends["CLK"] = tap + 0.66
+    return ends
+
+
+def ring_logic(cell, x):
+    ends = {}
+
+    # pd_b
+    place(cell, "pmos", x, Y_PDEV, w="0.3u", l="0.13u", ng="1")
+    stripe(cell, x + 0.15, Y_PDEV + 0.2, Y_VDD[0] + 0.1)
+    stripe(cell, x + 0.66, Y_PROW, Y_PDB)
+    via1(cell, x + 0.66, Y_PDB)
+    via1(cell, x + 0.66, Y_PROW)
+    gate(cell, x + 0.34, 0.13, Y_PDEV, x - 0.35, Y_PROW)
+    via1(cell, x - 0.35, Y_PROW)
+    place(cell, "nmos", x, Y_NDEV, w="0.3u", l="0.13u", ng="1")
+    stripe(cell, x + 0.15, Y_VSS[0] + 0.1, Y_NDEV + 0.1)
+    stripe(cell, x + 0.66, Y_NDEV + 0.2, Y_NROW)
+    via1(cell, x + 0.66, Y_NROW)
+    gate(cell, x + 0.34, 0.13, Y_NDEV + 0.3, x - 0.35, Y_NROW)
+    via1(cell, x - 0.35, Y_NROW)
+    vertical(cell, x - 0.35, Y_PD, Y_PROW)
+    vertical(cell, x + 0.66, Y_NROW, Y_PROW)
+
+    # nand of CLK and CLK_EN
+    nand = x + 1.8
+    place(cell, "pmos", nand, Y_PDEV, w="1.2u", l="0.13u", ng="2")
+    stripe(cell, nand + 0.15, Y_PDEV + 0.5, Y_VDD[0] + 0.1)
+    stripe(cell, nand + 1.17, Y_PDEV + 0.5, Y_VDD[0] + 0.1)
+    stripe(cell, nand + 0.66, Y_PROW, Y_PDEV + 0.1)
+    via1(cell, nand + 0.66, Y_PROW)
+    gate(cell, nand + 0.34, 0.13, Y_PDEV, x + 1.45, Y_PROW)
+    gate(cell, nand + 0.85, 0.13, Y_PDEV, x + 3.97, Y_PROW)
+    via1(cell, x + 1.45, Y_PROW)
+    via1(cell, x + 3.97, Y_PROW)
+    stack = x + 2.31
+    place(cell, "nmos", stack, Y_NDEV, w="1.2u", l="0.13u", ng="2")
+    stripe(cell, stack + 0.15, Y_NDEV + 0.5, Y_NROW)
+    via1(cell, stack + 0.15, Y_NROW)
+    stripe(cell, stack + 1.17, Y_VSS[0] + 0.1, Y_NDEV + 0.1)
+    gate(cell, stack + 0.34, 0.13, Y_NDEV + 0.6, x + 1.45, Y_NROW)
+    gate(cell, stack + 0.85, 0.13, Y_NDEV + 0.6, x + 3.97, Y_NROW)
+    via1(cell, x + 1.45, Y_NROW)
+    via1(cell, x + 3.97, Y_NROW)
+    for column in (x + 1.45, x + 2.46, x + 3.97):
+        vertical(cell, column, Y_NROW, Y_PROW)
+    via2(cell, x + 1.45, Y_TRACK[TRACK["CLK"]])
+    via2(cell, x + 2.46, Y_TRACK[TRACK["GN"]])
+    ends["CLK"] = x + 1.45
+
+    # output inverter
+    out = x + 4.8
+    place(cell, "pmos", out, Y_PDEV, w="1.2u", l="0.13u", ng="1")
+    stripe(cell, out + 0.15, Y_PDEV + 1.1, Y_VDD[0] + 0.1)
+    stripe(cell, out + 0.66, Y_PROW, Y_PDEV + 0.1)
+    via1(cell, out + 0.66, Y_PROW)
+    gate(cell, out + 0.34, 0.13, Y_PDEV, out + 0.15, Y_PROW)
+    via1(cell, out + 0.15, Y_PROW)
+    place(cell, "nmos", out, Y_NDEV, w="0.6u", l="0.13u", ng="1")
+    stripe(cell, out + 0.15, Y_VSS[0] + 0.1, Y_NDEV + 0.1)
+    stripe(cell, out + 0.66, Y_NDEV + 0.5, Y_NROW)
+    via1(cell, out + 0.66, Y_NROW)
+    gate(cell, out + 0.34, 0.13, Y_NDEV + 0.6, out + 0.15, Y_NROW)
+    via1(cell, out + 0.15, Y_NROW)
+    for column in (out + 0.15, out + 0.66):
+        vertical(cell, column, Y_NROW, Y_PROW)
+    via2(cell, out + 0.15, Y_TRACK[TRACK["GN"]])
+    rect(cell, "m3", x + 2.31, Y_TRACK[0] - 0.1, out + 0.3, Y_TRACK[0] + 0.1)
+    ends["CLK_EN"] = (x + 3.97, Y_PROW)
+    ends["GCLK"] = (out + 0.66, Y_PROW)
+    ends["PD"] = (x - 0.35, Y_PD)
+    return ends
+
+
+def draw_ring():
+    cell = layout.create_cell("goltick_ring")
+    logic = len(ORDER) * PITCH
+    left, right = -1.3, logic + 7.0
+
+    ends = {}
+    for position, stage in enumerate(ORDER):
+        for net, value in ring_stage(cell, stage, position * PITCH).items():
+            ends.setdefault(net, []).append(value)
+    for net, value in ring_logic(cell, logic).items():
+        ends.setdefault(net, []).append(value)
+
+    # node tracks on metal3, each as long as the longest
+    spans = {net: (min(ends[net]), max(ends[net])) for net in ("S1", "S2", "S3", "S4", "S5")}
+    length = max(high - low for low, high in spans.values()) + 0.3
+    for net, (low, high) in spans.items():
+        start = low - 0.15 if low + length < logic - 0.5 else high + 0.15 - length
+        y = Y_TRACK[TRACK[net]]
+        rect(cell, "m3", start, y - 0.1, start + length, y + 0.1)
+    low, high = min(ends["CLK"]), max(ends["CLK"])
+    y = Y_TRACK[TRACK["CLK"]]
+    rect(cell, "m3", low - 0.15, y - 0.1, high + 0.15, y + 0.1)
+
+    # bias and pd lines on metal2, rails on metal1
+    for y in (Y_PBIAS, Y_PDB, Y_NBIAS, Y_PD):
+        rect(cell, "m2", 0.0, y - 0.15, logic + 6.0, y + 0.15)
+    rect(cell, "m1", left, Y_VDD[0], right, Y_VDD[1])
+    rect(cell, "m1", -0.6, Y_VSS[0], right - 0.7, Y_VSS[1])
+
+    # wells and ties
+    place(cell, "ntap1", left, Y_NTAP, w=f"{right - left:.2f}u", l="1u")
+    rect(cell, "nwell", left, 11.0, right, Y_NTAP + 1.24)
+    rect(cell, "psd", left + 0.3, Y_PDEV - 0.3, right - 0.3, Y_PSTARVE + 6.3)
+    ring_of_taps(cell, left, 0.0 - 0.0, right, 10.3, 0.5)
+
+    label(cell, "m2", "PBIAS", 0.1, Y_PBIAS)
+    label(cell, "m2", "NBIAS", 0.1, Y_NBIAS)
+    label(cell, "m2", "PD", 0.1, Y_PD)
+    run = ends["RUN"][0]
+    label(cell, "m2", "RUN", run[0], run[1] + 1.0)
+    label(cell, "m2", "CLK_EN", ends["CLK_EN"][0][0], ends["CLK_EN"][0][1] - 1.0)
+    label(cell, "m2", "GCLK", ends["GCLK"][0][0], ends["GCLK"][0][1] - 1.0)
+    label(cell, "m3", "CLK", low + 1.0, Y_TRACK[TRACK["CLK"]])
+    label(cell, "m1", "VDD", left + 1.0, sum(Y_VDD) / 2)
+    label(cell, "m1", "VSS", 0.0, sum(Y_VSS) / 2)
+    label(cell, "m1", "VNW", left + 1.0, Y_NTAP + 0.5)
+    label(cell, "m1", "VSUB", left + 1.0, 0.25)
+    return cell
+
+
+def write(cell, path):
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    keep = pya.SaveLayoutOptions()
+    keep.add_cell(cell.cell_index())
+    layout.write(path, keep)
+    print(f"{path}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+
+
+write(draw_ring(), "build/gds/goltick_ring.gds")
