@@ -91,16 +91,18 @@ Y_NSTARVE = 3.8
 Y_VN = (7.05, 7.35)
 Y_NDEV = 7.6
 Y_NROW = 9.4
-Y_TRACK = [9.65 + 0.42 * index for index in range(6)]
-Y_PROW = 12.0
-Y_PDEV = 12.6
-Y_VP = (15.25, 15.55)
-Y_PSTARVE = 15.8
-Y_PBIAS, Y_PDB = 22.18, 22.95
-Y_VDD = (23.5, 24.3)
-Y_NTAP = 24.8
+Y_TRACK = [9.65 + 0.75 * index for index in range(6)]
+Y_PROW = 13.7
+Y_PDEV = 14.3
+Y_VP = (16.95, 17.25)
+Y_PSTARVE = 17.5
+Y_PBIAS, Y_PDB = 23.88, 24.65
+Y_VDD = (25.2, 26.0)
+Y_NTAP = 26.5
+Y_NWELL = 12.5
 ORDER = [1, 5, 2, 4, 3]
-TRACK = {"S1": 0, "S2": 1, "S3": 2, "S4": 3, "S5": 4, "CLK": 5, "GN": 0}
+# neighbouring tracks are the pairs that overlap least
+TRACK = {"S4": 0, "S2": 1, "S5": 2, "S3": 3, "S1": 4, "CLK": 5, "GN": 0}
 
 
 def ring_stage(cell, stage, x):
@@ -313,7 +315,7 @@ def draw_ring():
 
     # wells and ties
     place(cell, "ntap1", left, Y_NTAP, w=f"{right - left:.2f}u", l="1u")
-    rect(cell, "nwell", left, 11.0, right, Y_NTAP + 1.24)
+    rect(cell, "nwell", left, Y_NWELL, right, Y_NTAP + 1.24)
     rect(cell, "psd", left + 0.3, Y_PDEV - 0.3, right - 0.3, Y_PSTARVE + 6.3)
     ring_of_taps(cell, left, 0.0 - 0.0, right, 10.3, 0.5)
 
