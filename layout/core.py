@@ -342,4 +342,164 @@ def write(cell, path):
     print(f"{path}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
 
 
+def via_stack(cell, x, y, bottom, top, size=2.0):
+    """Vias from one metal up to another, a small array at each level."""
+    metals = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+    cuts = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}
+    half = size / 2
+    for index in range(metals.index(bottom), metals.index(top)):
+        lower, upper = metals[index], metals[index + 1]
+        rect(cell, lower, x - half, y - half, x + half, y + half)
+        pad = half + 0.5 if upper == "tm1" else half
+        rect(cell, upper, x - pad, y - pad, x + pad, y + pad)
+        side, pitch, count = (0.42, 0.84, 2) if upper == "tm1" else (0.19, 0.41, 3)
+        start = -(count - 1) * pitch / 2
+        for row in range(count):
+            for column in range(count):
+                cx, cy = x + start + column * pitch, y + start + row * pitch
+                rect(cell, cuts[lower], cx - side / 2, cy - side / 2, cx + side / 2, cy + side / 2)
+
+
+# buffer rows, bottom to top
+B_NTOP = 7.4
+B_NBUS = 8.3
+B_TIE = 9.0
+B_NODE = 10.0
+B_NWELL = 10.5
+B_PBUS = 11.1
+B_PBOT = 12.0
+B_VDD = (17.6, 18.4)
+B_NTAP = 19.0
+TAPER = [(1.24, 0.62, 1, 1), (3.36, 1.68, 2, 1), (9.12, 4.56, 4, 2), (24.8, 12.4, 8, 4)]
+UNIT = 32.0
+
+
+def fingers(cell, kind, x, w, ng, bus, contact_y):
+    """A device whose gate fingers share a poly bar and a contact left of it; drains on a bus
+    across the bar, sources out the far side to the rail. Returns the first drain's x."""
+    height = w / ng
+    pmos = kind == "pmos"
+    y = B_PBOT if pmos else B_NTOP - height
+    place(cell, kind, x, y, w=f"{w}u", l="0.13u", ng=str(ng))
+    near, far = (y, y + height) if pmos else (y + height, y)
+    bar = (near - 0.48, near - 0.18) if pmos else (near + 0.18, near + 0.48)
+    rect(cell, "poly", x - 0.61, bar[0], x + 0.47 + (ng - 1) * 0.51, bar[1])
+    contact(cell, x - 0.45, contact_y)
+    rail = B_VDD[0] + 0.1 if pmos else 1.1
+    for index in range(ng + 1):
+        column = x + 0.15 + index * 0.51
+        if index % 2:
+            stripe(cell, column, near, bus)
+        else:
+            stripe(cell, column, far, rail)
+    drains = [x + 0.15 + index * 0.51 for index in range(1, ng + 1, 2)]
+    rect(cell, "m1", drains[0] - 0.08, bus - 0.15, drains[-1] + 0.08, bus + 0.15)
+    return drains[0]
+
+
+def draw_buffer():
+    cell = layout.create_cell("goltick_buffer")
+    left = -1.0
+
+    # taper by e, each stage's gate on the left of its drains
+    x, outputs, gates = 1.0, [], []
+    for wp, wn, ngp, ngn in TAPER:
+        outputs.append(fingers(cell, "pmos", x, wp, ngp, B_PBUS, B_PBOT - 0.33))
+        fingers(cell, "nmos", x, wn, ngn, B_NBUS, B_NTOP + 0.33)
+        gates.append(x - 0.45)
+        x += 0.3 + 0.51 * max(ngp, ngn) + 1.6
+    for gate_x in gates:
+        via1(cell, gate_x, B_PBOT - 0.33)
+        via1(cell, gate_x, B_NTOP + 0.33)
+        vertical(cell, gate_x, B_NTOP + 0.33, B_PBOT - 0.33)
+    for index, drain in enumerate(outputs):
+        via1(cell, drain, B_PBUS)
+        via1(cell, drain, B_NBUS)
+        vertical(cell, drain, B_NBUS, B_PBUS)
+        if index + 1 < len(gates):
+            rect(cell, "m2", drain - 0.1, B_NODE - 0.15, gates[index + 1] + 0.1, B_NODE + 0.15)
+
+    # tie clamps, diode-connected, source in the middle
+    clamp = x + 0.4
+    for kind, bus, contact_y, tie_y in (("pmos", B_PBUS, B_PBOT - 0.33, B_NTAP + 0.5),
+                                        ("nmos", B_NBUS, B_NTOP + 0.33, B_TIE + 0.25)):
+        fingers(cell, kind, clamp, 10, 2, bus, contact_y)
+        rect(cell, "m1", clamp - 0.6, min(bus, contact_y) - 0.15, clamp - 0.3, max(bus, contact_y) + 0.15)
+        rect(cell, "m1", clamp - 0.6, bus - 0.15, clamp + 1.9, bus + 0.15)
+        via1(cell, clamp + 1.8, bus)
+        via1(cell, clamp + 1.8, tie_y)
+        vertical(cell, clamp + 1.8, bus, tie_y)
+    right = clamp + 3.0
+
+    # rails, wells and ties
+    rect(cell, "m1", left, B_VDD[0], right + 9.0, B_VDD[1])
+    rect(cell, "m1", left + 0.8, 1.0, right - 0.8, 1.6)
+    place(cell, "ntap1", left, B_NTAP, w=f"{right - left:.2f}u", l="1u")
+    rect(cell, "nwell", left, B_NWELL, right, B_NTAP + 1.24)
+    rect(cell, "psd", left + 0.3, B_PBOT - 0.3, right - 0.3, B_PBOT + 5.3)
+    ring_of_taps(cell, left, 0.0, right, B_TIE + 0.5, 0.5)
+
+    # mim decoupling beside the buffer: one unit direct, 41 behind the 6 ohm damper, 62 behind the 30 ohm one
+    origin = right + 20.0
+    columns, rows = 13, 8
+    group = {}
+    for slot in range(columns * rows):
+        group[(slot % columns, slot // columns)] = "X" if slot == 0 else "A" if slot <= 41 else "B"
+    for (column, row), name in group.items():
+        ux, uy = origin + column * UNIT, row * UNIT
+        place(cell, "cmim", ux, uy, w="30u", l="30u")
+        if column + 1 < columns:
+            rect(cell, "tm1", ux + 29.0, uy + 10.0, ux + UNIT + 1.0, uy + 20.0)
+            if group[(column + 1, row)] == name:
+                rect(cell, "m5", ux + 30.0, uy + 10.0, ux + UNIT, uy + 20.0)
+        if row + 1 < rows:
+            rect(cell, "tm1", ux + 10.0, uy + 29.0, ux + 20.0, uy + UNIT + 1.0)
+            if group[(column, row + 1)] == name:
+                rect(cell, "m5", ux + 10.0, uy + 30.0, ux + 20.0, uy + UNIT)
+
+    # VDD: top plates down to the rail
+    via_stack(cell, right + 8.0, sum(B_VDD) / 2, "m1", "tm1")
+    rect(cell, "tm1", right + 6.5, 15.0, origin + 1.0, 21.0)
+
+    # VSS: a metal3 bus beside the buffer, into the rail across the tie ring
+    bus = right + 3.0
+    rect(cell, "m3", bus - 1.0, 0.3, bus + 1.0, 5 * UNIT + 16.0)
+    via_stack(cell, bus, 1.3, "m2", "m3")
+    rect(cell, "m2", right - 1.6, 0.3, bus + 1.0, 2.3)
+    for offset in (-0.3, 0.3):
+        via1(cell, right - 1.2, 1.3 + offset)
+    rect(cell, "m5", bus, 3.0, origin, 8.0)
+    via_stack(cell, bus, 5.5, "m3", "m5")
+
+    # dampers: rppd on end, the plate side on a metal5 strap, the far side on the VSS bus
+    for name, width, start, row in (("A", 50, 35.0, 1), ("B", 10, 5 * UNIT + 5.0, 5)):
+        rx = right + 12.0
+        layout_trans = pya.DCellInstArray(
+            layout.create_cell("rppd", "SG13_dev", {"w": f"{width}u", "l": "0.88u"}).cell_index(),
+            pya.DTrans(pya.DTrans.R90, rx, start))
+        cell.insert(layout_trans)
+        for metal in ("m2", "m3", "m4", "m5"):
+            rect(cell, metal, rx + 0.13, start + 0.02, rx + 0.43, start + width - 0.02)
+        rect(cell, "m2", rx - 1.31, start + 0.02, rx - 1.01, start + width - 0.02)
+        rect(cell, "m3", rx - 1.31, start + 0.02, rx - 1.01, start + width - 0.02)
+        steps = int((width - 1.0) / 1.0)
+        for step in range(steps):
+            y = start + 0.5 + step * 1.0
+            for cut in ("v1", "v2", "v3", "v4"):
+                rect(cell, cut, rx + 0.185, y, rx + 0.375, y + 0.19)
+            for cut in ("v1", "v2"):
+                rect(cell, cut, rx - 1.255, y, rx - 1.065, y + 0.19)
+        rect(cell, "m5", rx + 0.13, start + 0.02, origin, start + width - 0.02)
+        rect(cell, "m3", bus, start + 0.02, rx - 1.01, start + width - 0.02)
+
+    label(cell, "m2", "IN", gates[0], B_NODE)
+    label(cell, "m2", "OUT", outputs[-1], B_NODE)
+    label(cell, "m1", "VDD", left + 1.0, sum(B_VDD) / 2)
+    label(cell, "m1", "VSS", left + 1.5, 1.3)
+    label(cell, "m1", "VNW", left + 1.0, B_NTAP + 0.5)
+    label(cell, "m1", "VSUB", left + 1.0, 0.25)
+    return cell
+
+
 write(draw_ring(), "build/gds/goltick_ring.gds")
+write(draw_buffer(), "build/gds/goltick_buffer.gds")

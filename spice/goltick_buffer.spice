@@ -16,11 +16,6 @@ xn3 N3 N2 VSS VSUB sg13_lv_nmos w=4.56u l=0.13u ng=2 ad=0.87p as=1.55p pd=5.3u p
 xp4 OUT N3 VDD VNW sg13_lv_pmos w=24.8u l=0.13u ng=8 ad=4.71p as=5.9p pd=28.3u ps=30.5u
 xn4 OUT N3 VSS VSUB sg13_lv_nmos w=12.4u l=0.13u ng=4 ad=2.36p as=3.54p pd=14.2u ps=16.3u
 
-* wire estimates
-xw1 N1 VSS cparasitic c=1f
-xw2 N2 VSS cparasitic c=2f
-xw3 N3 VSS cparasitic c=4f
-
 * rail decoupling, cmim units of 30u x 30u (1.36 pF)
 * one unit direct, the edge's local charge
 xcx VDD VSS cap_cmim w=30u l=30u m=1
