@@ -14,6 +14,9 @@ help:
 	@echo "make gate-rtl      the gate's RTL bench in Icarus"
 	@echo "make measure-test  the tests of the benches' measurement code"
 	@echo "make lsweep        1 to 10 nH, separate against strapped ties; writes doc/lsweep.csv"
+	@echo "make layout        draw the ring and the buffer into build/gds and measure LU.b and wide-line spaces"
+	@echo "make lvs           the drawn cells' DRC and LVS"
+	@echo "make pex           the drawn cells' extraction, build/extracted/CELL.spice"
 	@echo "make test          everything CI runs: the gate, the tests, every sign-off configuration, the pending list"
 
 typ:
@@ -62,5 +65,20 @@ test: gate-rtl measure-test build/gate/goltick_gate.spice
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 
-split layout lvs pex model:
+DRAWN := signoff/ring.toml signoff/buffer.toml
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	@test -s build/gds/goltick_ring.gds && test -s build/gds/goltick_buffer.gds || { echo "make layout: a cell was not written"; exit 1; }
+	python3 scripts/rules.py build/gds/goltick_ring.gds build/gds/goltick_buffer.gds
+
+lvs: layout
+	for config in $(DRAWN); do signoff run $$config --only drc,lvs || exit 1; done
+
+pex: layout
+	for config in $(DRAWN); do signoff run $$config --only pex || exit 1; done
+	signoff extract signoff/ring.toml
+	signoff extract signoff/buffer.toml
+
+split model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
