@@ -21,13 +21,13 @@ xdut PB NB RUN PD EN CLK GCLK VDD 0 VNW VSUB goltick_ring
 xlp N1 GCLK VDD VNW sg13_lv_pmos w=1.24u l=0.13u ng=1 ad=0.42p as=0.42p pd=3.16u ps=3.16u
 xln N1 GCLK 0 VSUB sg13_lv_nmos w=0.62u l=0.13u ng=1 ad=0.21p as=0.21p pd=1.92u ps=1.92u
 
-.tran 5p 36n 0 20p
+.tran 5p 50n 0 20p
 .control
 set num_threads=1
 save v(clk) v(gclk)
 run
-meas tran tstart when v(gclk)=0.6 rise=5
-meas tran tstop when v(gclk)=0.6 rise=15
+meas tran tstart when v(gclk)=0.6 rise=4
+meas tran tstop when v(gclk)=0.6 rise=14
 let freq_mhz = 10 / (tstop - tstart) / 1e6
 print freq_mhz
 .endc
