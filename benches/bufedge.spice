@@ -15,12 +15,14 @@ cload OUT 0 200f
 .tran 1p 8n 0 5p
 .control
 set num_threads=1
-save v(out) v(in)
+save v(out) v(in) v(vdd)
 run
-meas tran r10 when v(out)={0.1*vdd} rise=2
-meas tran r90 when v(out)={0.9*vdd} rise=2
-meas tran f90 when v(out)={0.9*vdd} fall=2
-meas tran f10 when v(out)={0.1*vdd} fall=2
+let low = 0.1 * v(vdd)[0]
+let high = 0.9 * v(vdd)[0]
+meas tran r10 when v(out)=$&low rise=2
+meas tran r90 when v(out)=$&high rise=2
+meas tran f90 when v(out)=$&high fall=2
+meas tran f10 when v(out)=$&low fall=2
 let rise_ps = (r90 - r10) * 1e12
 let fall_ps = (f10 - f90) * 1e12
 let edge_ps = max(rise_ps, fall_ps)
