@@ -59,9 +59,15 @@ lsweep:
 	  cat build/lsweep/spec/lsweep/tt/lsweep.csv ) > doc/lsweep.csv
 	@cat doc/lsweep.csv
 
+# the drawn cells' configurations run beside the whole IP's, one core each: their DRC is single-threaded
 test: gate-rtl measure-test build/gate/goltick_gate.spice layout
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config -j $(JOBS) || exit 1; done
+	mkdir -p build
+	pids=""; for config in $(DRAWN); do \
+	  signoff run $$config -j 1 > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run $(CONFIG) -j $(JOBS); status=$$?; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(DRAWN); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 	@echo "signoff/pending, what is not met or not built yet:"
 	@cat signoff/pending
 

@@ -11,14 +11,13 @@ rsrc SRC OUT 1k
 cpin OUT 0 2p
 .ends goltick_vref
 
-* step limit: CTL high gives breakpoints at least every 21 ps, so a running ring is read at the step the
-* period floor needs; CTL near 0.3 V gives about 0.5 ns, for the parked span before the ring starts; CTL low
-* leaves the step free
+* step limit: with CTL at 1.2 V a 1 V sine of 8.5 GHz on a capacitor holds the truncation-error step under
+* about 20 ps, so a running ring is read at the step its period floor needs; with CTL at 0.3 V a 1.5 GHz sine
+* holds it near 0.1 ns, for a parked bias about to release the ring; with CTL low the step is free.
+* Breakpoints would do it too, but each one restarts the step small and cost five times the steps.
 .subckt goltick_steplimit CTL
-aosc CTL TICK tick
-.model tick d_osc(cntl_array=[0 0.15 0.25 0.35 0.6 1.5] freq_array=[1e5 1e5 1e9 1e9 12.5e9 12.5e9] duty_cycle=0.5
-+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-adac [TICK] [TICKA] tickdac
-.model tickdac dac_bridge(out_low=0 out_high=1 t_rise=1e-12 t_fall=1e-12)
-rtick TICKA 0 1meg
+bfast FAST 0 v = max(0, min(1, (v(CTL) - 0.6) / 0.6)) * sin(6.283185 * 8.5e9 * time)
+cfast FAST 0 1p
+bslow SLOW 0 v = max(0, min(min(1, v(CTL) / 0.15), (0.6 - v(CTL)) / 0.15)) * sin(6.283185 * 1.5e9 * time)
+cslow SLOW 0 1p
 .ends goltick_steplimit

@@ -131,8 +131,8 @@ def clock_figures(t, clk, out, vdd, t_start, t_stop, window=(30, 45), settle=(10
     this run (EN's fall, or the end of the data). Cycle k is the k-th period counted from t_start, read on
     CLK_OUT: T_k = t(k+1) - t(k), where t(k) is the CLK_OUT rising edge made by the k-th CLK rising edge.
     Returns a dict: period (s, mean over the window), settle_error_pct (largest |T_k/period - 1| x 100 over the
-    settle cycles), first_out_edge, the window's start and end times, and scatter_pct (largest |T_k/period - 1|
-    x 100 inside the window: the numerical floor of a settled clock at the run's step).
+    settle cycles), first_out_edge, the window's start and end times, and scatter_pct (largest |T_k+1 - T_k| /
+    period x 100 inside the window: the numerical floor at the run's step, blind to a slow drift of the bias).
     """
     half = vdd / 2
     clk_rise = crossings(t, clk, half, True)
@@ -147,7 +147,8 @@ def clock_figures(t, clk, out, vdd, t_start, t_stop, window=(30, 45), settle=(10
             raise MeasureError(f"CLK_OUT has no edge for cycle {k}")
     t0, t1 = outk[window[0]], outk[window[1]]
     period = (t1 - t0) / (window[1] - window[0])
-    scatter = max(abs((outk[k + 1] - outk[k]) / period - 1) * 100 for k in range(window[0], window[1]))
+    steps = [outk[k + 1] - outk[k] for k in range(window[0], window[1])]
+    scatter = max(abs(b - a) for a, b in zip(steps, steps[1:])) / period * 100
     errs = []
     for k in range(settle[0], settle[1] + 1):
         if k not in outk or k + 1 not in outk:

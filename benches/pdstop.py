@@ -2,71 +2,58 @@
 import os
 import measure as m
 
-EVENTS = 6
+COPIES = 4
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    d = m.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "pdstop.dat"),
-                      ["clk_out", "xdut.clk", "xdut.bias_ok", "pd", "en"])
+    names = ["en1"]
+    for k in range(1, COPIES + 1):
+        names += [f"out{k}", f"x{k}.clk", f"pd{k}", f"x{k}.bias_ok", f"x{k}.sleep"]
+    d = m.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "pdstop.dat"), names)
     t = d["time"]
     half = vdd / 2
-    pd_rise = m.crossings(t, d["pd"], half, True)
-    pd_fall = m.crossings(t, d["pd"], half, False)
-    ok_rise = m.crossings(t, d["xdut.bias_ok"], half, True)
-    ok_fall = m.crossings(t, d["xdut.bias_ok"], half, False)
-    clk_rise = m.crossings(t, d["xdut.clk"], half, True)
-    out_rise = m.crossings(t, d["clk_out"], half, True)
-    out_fall = m.crossings(t, d["clk_out"], half, False)
-    en = m.crossings(t, d["en"], half, True)
-    if len(pd_rise) != EVENTS or len(pd_fall) != EVENTS:
-        raise m.MeasureError(f"{len(pd_rise)} PD pulses where the bench makes {EVENTS}")
+    en = m.crossings(t, d["en1"], half, True)
     if not en:
         raise m.MeasureError("EN never rose")
-
-    # the first run, from EN, gives the settled period
-    first = m.clock_figures(t, d["xdut.clk"], d["clk_out"], vdd, en[0], pd_rise[0])
-    period = first["period"]
-
-    phases, low_after, restart = [], [], []
-    for k, (up, down) in enumerate(zip(pd_rise, pd_fall)):
-        before = [e for e in clk_rise if e < up]
-        if not before:
-            raise m.MeasureError(f"no clock before PD pulse {k + 1}")
-        phases.append(((up - before[-1]) / period) % 1.0)
-        later = [f for f in out_fall if f > up]
-        if not later:
-            raise m.MeasureError(f"CLK_OUT was low throughout PD pulse {k + 1}: nothing to stop")
-        nxt_ok = [r for r in ok_rise if r > up]
-        stop = nxt_ok[0] if nxt_ok else t[-1]
-        low_after.append((max(f for f in out_fall if up < f < stop) - up) / period)
-        if not [f for f in ok_fall if up < f < stop]:
-            raise m.MeasureError(f"BIAS_OK did not fall after PD pulse {k + 1}")
-        if not nxt_ok:
-            raise m.MeasureError(f"BIAS_OK did not rise again after PD pulse {k + 1}")
-        restart.append(nxt_ok[0] - down)
-
-    # narrowest high pulse over every run
-    widths = []
-    for r in out_rise:
-        f = [x for x in out_fall if x > r]
-        if not f:
-            raise m.MeasureError(f"CLK_OUT rose at {r:.4e} s and never fell")
-        widths.append(f[0] - r)
-
-    # the restart after the first pulse is read whole
-    ok1 = [r for r in ok_rise if r > pd_rise[0]][0]
-    again = m.clock_figures(t, d["xdut.clk"], d["clk_out"], vdd, ok1, pd_rise[1])
-
+    phases, widths, low_after, sleep_after = [], [], [], []
+    for k in range(1, COPIES + 1):
+        pd = m.crossings(t, d[f"pd{k}"], half, True)
+        if not pd:
+            raise m.MeasureError(f"copy {k}: PD never rose")
+        clk = m.crossings(t, d[f"x{k}.clk"], half, True)
+        before = [e for e in clk if e < pd[0]]
+        # CLK_OUT passes from the ninth edge, so ten edges before PD put the stop on a passing clock
+        if len(before) < 10:
+            raise m.MeasureError(f"copy {k}: only {len(before)} CLK edges before PD")
+        period = (before[-1] - before[-6]) / 5
+        phases.append(((pd[0] - before[-1]) / period) % 1.0)
+        rise = m.crossings(t, d[f"out{k}"], half, True)
+        fall = m.crossings(t, d[f"out{k}"], half, False)
+        for r in rise:
+            f = [x for x in fall if x > r]
+            if not f:
+                raise m.MeasureError(f"copy {k}: CLK_OUT rose at {r:.4e} s and never fell")
+            widths.append((f[0] - r) / (period / 2))
+        after = [x for x in fall if x > pd[0]]
+        if not after:
+            raise m.MeasureError(f"copy {k}: CLK_OUT made no pulse after PD, so the stop was not exercised")
+        low_after.append((after[-1] - pd[0]) / period)
+        if t[-1] - after[-1] < 2 * period:
+            raise m.MeasureError(f"copy {k}: the run ended within two periods of the last CLK_OUT pulse")
+        sleep = m.crossings(t, d[f"x{k}.sleep"], half, True, t_from=pd[0])
+        ok_fall = m.crossings(t, d[f"x{k}.bias_ok"], half, False, t_from=pd[0])
+        if not sleep or not ok_fall:
+            raise m.MeasureError(f"copy {k}: SLEEP or the fall of BIAS_OK is missing after PD")
+        sleep_after.append(sleep[0] - after[-1])
+    spread = sorted(phases)
+    gaps = [b - a for a, b in zip(spread, spread[1:])] + [1 + spread[0] - spread[-1]]
     for k, p in enumerate(phases):
         m.emit(f"phase_{k + 1}", p)
-    m.emit("phase_span", max(phases) - min(phases))
-    m.emit("min_pulse_pct", min(widths) / (period / 2) * 100)
+    m.emit("phase_gap_max", max(gaps))
+    m.emit("min_pulse_pct", min(widths) * 100)
     m.emit("out_low_periods", max(low_after))
-    m.emit("restart_us_max", max(restart) * 1e6)
-    m.emit("restart_settle_pct", again["settle_error_pct"])
-    m.emit("restart_floor_pct", again["scatter_pct"])
-    m.emit("restart_freq_mhz", 1e-6 / again["period"])
+    m.emit("sleep_after_out_ns_min", min(sleep_after) * 1e9)
 
 
 if __name__ == "__main__":

@@ -1,60 +1,75 @@
-* pdstop: PD pulses of 0.2 to 20 ns with EN high, at phases stepped across a period, each followed by the restart
+* pdstop: PD pulses of 0.2 to 20 ns into a running clock at phases stepped across a period, one IP copy each
 .include spice/goltick.spice
 .include benches/package.spice
 .include benches/drive.spice
 .param lpin=2n
 
-* supplies and ties on their package pins
-vvdd BVDD 0 {vdd}
-vvnw BVNW 0 {vdd}
-xpvdd BVDD VDD 0 goltick_pin lpin={lpin}
-xpvnw BVNW VNW 0 goltick_pin lpin={lpin}
-xpvss 0 VSS 0 goltick_pin lpin={lpin}
-xpvsub 0 VSUB 0 goltick_pin lpin={lpin}
-
-* bench timer, 1 V/us while BIAS_OK is high, cleared while it is low
-btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
-+ - 1m * v(TMR) * max(0, min(1, ({0.6*vdd} - v(xdut.bias_ok)) / {0.2*vdd}))
-ctmr TMR 0 1p
-rtmr TMR 0 1e12
-* event count, one volt a restart, added 10 ns into each run
-bcnt 0 CNT i = 100u * max(0, min(1, (v(TMR) - 0.010) / 0.0002)) * max(0, min(1, (0.020 - v(TMR)) / 0.0002))
-ccnt CNT 0 1p
-rcnt CNT 0 1e15
-* pd of each event: the first after 160 ns of running, so the restart after it is read whole; the others
-* after 40 ns, each 0.45 ns later in the clock's phase; widths 5, 0.2, 1, 20, 0.2, 1 ns
-bat AT 0 v = pwl(v(CNT), 0.55, 0.16000, 1.45, 0.16000, 1.55, 0.04045, 2.45, 0.04045, 2.55, 0.04090,
-+ 3.45, 0.04090, 3.55, 0.04135, 4.45, 0.04135, 4.55, 0.04180, 5.45, 0.04180, 5.55, 0.04225, 6.45, 0.04225)
-bwid WID 0 v = pwl(v(CNT), 0.55, 0.005, 1.45, 0.005, 1.55, 0.0002, 2.45, 0.0002, 2.55, 0.001, 3.45, 0.001,
-+ 3.55, 0.02, 4.45, 0.02, 4.55, 0.0002, 5.45, 0.0002, 5.55, 0.001, 6.45, 0.001)
-bpd PDI 0 v = {vdd} * max(0, min(1, (v(TMR) - v(AT)) / 0.00005)) * max(0, min(1, (v(AT) + v(WID) - v(TMR)) / 0.00005))
-
-* inputs
 vdrv VDRV 0 {vdd}
-xvref VREF goltick_vref
-xpd PDI PD VDRV goltick_logic
-ven ENI 0 pwl(0 0 5n 0 5.05n {vdd})
-xen ENI EN VDRV goltick_logic
+ven ENI 0 pwl(0 0 2n 0 2.05n {vdd})
 
-xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
-cload CLK_OUT 0 200f
-.ic v(xdut.bias_ok)=0
+* copy k: PD at 30 ns plus k times 0.7 ns, which spreads the four copies across a period at every corner
+* copy 1, 0.2 ns
+vvdd1 BVDD1 0 {vdd}
+vvnw1 BVNW1 0 {vdd}
+xpvdd1 BVDD1 VDD1 0 goltick_pin lpin={lpin}
+xpvnw1 BVNW1 VNW1 0 goltick_pin lpin={lpin}
+xpvss1 0 VSS1 0 goltick_pin lpin={lpin}
+xpvsub1 0 VSUB1 0 goltick_pin lpin={lpin}
+xvref1 VREF1 goltick_vref
+vpd1 PDI1 0 pwl(0 0 30.00n 0 30.05n {vdd} 30.20n {vdd} 30.25n 0)
+xpd1 PDI1 PD1 VDRV goltick_logic
+xen1 ENI EN1 VDRV goltick_logic
+x1 VDD1 VSS1 VNW1 VSUB1 VREF1 EN1 PD1 OUT1 goltick
+cl1 OUT1 0 200f
+* copy 2, 1 ns
+vvdd2 BVDD2 0 {vdd}
+vvnw2 BVNW2 0 {vdd}
+xpvdd2 BVDD2 VDD2 0 goltick_pin lpin={lpin}
+xpvnw2 BVNW2 VNW2 0 goltick_pin lpin={lpin}
+xpvss2 0 VSS2 0 goltick_pin lpin={lpin}
+xpvsub2 0 VSUB2 0 goltick_pin lpin={lpin}
+xvref2 VREF2 goltick_vref
+vpd2 PDI2 0 pwl(0 0 30.70n 0 30.75n {vdd} 31.70n {vdd} 31.75n 0)
+xpd2 PDI2 PD2 VDRV goltick_logic
+xen2 ENI EN2 VDRV goltick_logic
+x2 VDD2 VSS2 VNW2 VSUB2 VREF2 EN2 PD2 OUT2 goltick
+cl2 OUT2 0 200f
+* copy 3, 5 ns
+vvdd3 BVDD3 0 {vdd}
+vvnw3 BVNW3 0 {vdd}
+xpvdd3 BVDD3 VDD3 0 goltick_pin lpin={lpin}
+xpvnw3 BVNW3 VNW3 0 goltick_pin lpin={lpin}
+xpvss3 0 VSS3 0 goltick_pin lpin={lpin}
+xpvsub3 0 VSUB3 0 goltick_pin lpin={lpin}
+xvref3 VREF3 goltick_vref
+vpd3 PDI3 0 pwl(0 0 31.40n 0 31.45n {vdd} 36.40n {vdd} 36.45n 0)
+xpd3 PDI3 PD3 VDRV goltick_logic
+xen3 ENI EN3 VDRV goltick_logic
+x3 VDD3 VSS3 VNW3 VSUB3 VREF3 EN3 PD3 OUT3 goltick
+cl3 OUT3 0 200f
+* copy 4, 20 ns
+vvdd4 BVDD4 0 {vdd}
+vvnw4 BVNW4 0 {vdd}
+xpvdd4 BVDD4 VDD4 0 goltick_pin lpin={lpin}
+xpvnw4 BVNW4 VNW4 0 goltick_pin lpin={lpin}
+xpvss4 0 VSS4 0 goltick_pin lpin={lpin}
+xpvsub4 0 VSUB4 0 goltick_pin lpin={lpin}
+xvref4 VREF4 goltick_vref
+vpd4 PDI4 0 pwl(0 0 32.10n 0 32.15n {vdd} 52.10n {vdd} 52.15n 0)
+xpd4 PDI4 PD4 VDRV goltick_logic
+xen4 ENI EN4 VDRV goltick_logic
+x4 VDD4 VSS4 VNW4 VSUB4 VREF4 EN4 PD4 OUT4 goltick
+cl4 OUT4 0 200f
+.ic v(x1.bias_ok)=0 v(x2.bias_ok)=0 v(x3.bias_ok)=0 v(x4.bias_ok)=0
 
-* about 0.5 ns steps while BIAS_OK is low, 20 ps from BIAS_OK until the ring has parked after PD
-bctl CTL 0 v = 0.3 + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, (v(AT) + v(WID) + 0.015 - v(TMR)) / 0.0005)) - 0.3)
-xstep CTL goltick_steplimit
-
-.save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(EN) v(CNT)
-* gear and KLU: with the trapezoidal rule, or gear alone, the run stalled at BIAS_OK's edge on a parked step
-.options method=gear klu
-.tran 1n 60u
+.save v(EN1) v(OUT1) v(x1.clk) v(PD1) v(x1.bias_ok) v(x1.sleep) v(OUT2) v(x2.clk) v(PD2) v(x2.bias_ok) v(x2.sleep) v(OUT3) v(x3.clk) v(PD3) v(x3.bias_ok) v(x3.sleep) v(OUT4) v(x4.clk) v(PD4) v(x4.bias_ok) v(x4.sleep)
+.tran 20p 45n
 .control
 set num_threads=1
-stop when v(cnt) > 6.5
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata pdstop.dat v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(EN)
+wrdata pdstop.dat v(EN1) v(OUT1) v(x1.clk) v(PD1) v(x1.bias_ok) v(x1.sleep) v(OUT2) v(x2.clk) v(PD2) v(x2.bias_ok) v(x2.sleep) v(OUT3) v(x3.clk) v(PD3) v(x3.bias_ok) v(x3.sleep) v(OUT4) v(x4.clk) v(PD4) v(x4.bias_ok) v(x4.sleep)
 .endc
 .end

@@ -51,15 +51,16 @@ bs22 xdut.xgate.xrequest.qint_b 0 i = v(SET)
 bs23 0 xdut.xgate.xrun.pre_q i = v(SET)
 bs24 xdut.xgate.xrun.DbbLatch2 0 i = v(SET)
 
-* bench timer from BIAS_OK; about 0.5 ns steps before BIAS_OK, 20 ps after it
+* bench timer from BIAS_OK; about 0.1 ns steps once the timer nears its threshold, 20 ps from BIAS_OK
 btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 ctmr TMR 0 1p
 rtmr TMR 0 1e12
-bctl CTL 0 v = 0.3 + 0.9 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
+bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - 0.25) / 0.05))
++ + 0.9 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 xstep CTL goltick_steplimit
 
 .save v(TMR) v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(VDD) v(SET) v(xdut.xgate.xcount0.net5) v(xdut.xgate.xcount1.net5) v(xdut.xgate.xcount2.net5) v(xdut.xgate.xdone.net5) v(xdut.xgate.xclk_en.net5) v(xdut.xgate.xrequest.qint) v(xdut.xgate.xrun.pre_q)
-* gear and KLU: with the trapezoidal rule, or gear alone, the run stalled at BIAS_OK's edge on a parked step
+* gear and KLU: with the trapezoidal rule, with gear alone or with KLU alone, the run stalled at BIAS_OK's edge
 .options method=gear klu
 .tran 1n 20u
 .control

@@ -1,8 +1,9 @@
 * startup: PD falls with EN already high, the bias starts by itself, and the gate wakes the ring at BIAS_OK
+* pdpulse=1 runs the clock first and gives PD a 5 ns pulse instead of starting powered down
 .include spice/goltick.spice
 .include benches/package.spice
 .include benches/drive.spice
-.param lpin=2n
+.param lpin=2n pdpulse=0
 
 * supplies and ties on their package pins
 vvdd BVDD 0 {vdd}
@@ -15,27 +16,32 @@ xpvsub 0 VSUB 0 goltick_pin lpin={lpin}
 * bench timer, 1 V/us from BIAS_OK: EN falls 150 ns after it, the run ends five filter time constants later;
 * every bench control is continuous, as a step inside a time step stalls the solver
 btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
++ - 1m * v(TMR) * max(0, min(1, ({0.6*vdd} - v(xdut.bias_ok)) / {0.2*vdd}))
 ctmr TMR 0 1p
 rtmr TMR 0 1e12
 
-* inputs; PD from the powered-down operating point
+* inputs; PD falls at 45 ns; with pdpulse=1, EN rises at 2 ns and PD pulses from 40 ns
 vdrv VDRV 0 {vdd}
 xvref VREF goltick_vref
-vpd PDI 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+vpd PDI 0 pwl(0 {vdd*(1-pdpulse)} 40n {vdd*(1-pdpulse)} 40.05n {vdd} 45n {vdd} 45.05n 0)
 xpd PDI PD VDRV goltick_logic
-ben ENI 0 v = {vdd} * max(0, min(1, (0.15 - v(TMR)) / 0.005))
+vens ENS 0 pwl(0 {1-pdpulse} 2n {1-pdpulse} 2.05n 1)
+ben ENI 0 v = {vdd} * v(ENS) * max(0, min(1, (0.15 - v(TMR)) / 0.005))
 xen ENI EN VDRV goltick_logic
 
 xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
 cload CLK_OUT 0 200f
+* the gate cleared in the operating point, as BIAS_OK is there with PD high
+.ic v(xdut.bias_ok)=0
 
-* about 0.5 ns steps before BIAS_OK, 20 ps from BIAS_OK until the ring has parked again
-bctl CTL 0 v = 0.3 + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, (0.18 - v(TMR)) / 0.005)) - 0.3)
+* about 0.1 ns steps once the timer nears its threshold, 20 ps from BIAS_OK until the ring has parked again
+bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - 0.25) / 0.05))
++ + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, (0.18 - v(TMR)) / 0.005)) - 0.3)
 xstep CTL goltick_steplimit
 
 .save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(TMR) v(VDD) v(VSS) v(xdut.pbias) v(xdut.nbias)
 + v(xdut.iref) v(xdut.xmirror.nbr)
-* gear and KLU: with the trapezoidal rule, or gear alone, the run stalled at BIAS_OK's edge on a parked step
+* gear and KLU: with the trapezoidal rule, with gear alone or with KLU alone, the run stalled at BIAS_OK's edge
 .options method=gear klu
 .tran 1n 40u
 .control

@@ -1,10 +1,10 @@
-* wake: EN rises on a settled bias, the clock settles, and EN stops it at seven phases
+* wake: EN rises on a settled bias, the clock settles, and EN stops it at four phases
 .include spice/goltick.spice
 .include benches/package.spice
 .include benches/drive.spice
 .param lpin=2n
 * the 1.2 V runs end after cycle 46; the supply-limit runs carry the EN stops
-.param tstop={abs(vdd-1.2) < 1e-3 ? 115n : 388n}
+.param tstop={abs(vdd-1.2) < 1e-3 ? 115n : 266n}
 
 * supplies and ties on their package pins
 vvdd BVDD 0 {vdd}
@@ -19,10 +19,8 @@ vdrv VDRV 0 {vdd}
 xvref VREF goltick_vref
 vpd PDI 0 0
 xpd PDI PD VDRV goltick_logic
-ven ENI 0 pwl(0.00n 0 5.00n 0 5.05n {vdd} 140.00n {vdd} 140.05n 0 148.00n 0 148.05n {vdd} 179.33n {vdd}
-+ 179.38n 0 187.33n 0 187.38n {vdd} 218.99n {vdd} 219.04n 0 226.99n 0 227.04n {vdd} 258.98n {vdd} 259.03n 0
-+ 266.98n 0 267.03n {vdd} 299.30n {vdd} 299.35n 0 307.30n 0 307.35n {vdd} 339.95n {vdd} 340.00n 0 347.95n 0
-+ 348.00n {vdd} 380.93n {vdd} 380.98n 0)
+ven ENI 0 pwl(0.00n 0 5.00n 0 5.05n {vdd} 140.00n {vdd} 140.05n 0 148.00n 0 148.05n {vdd} 179.45n {vdd}
++ 179.50n 0 187.45n 0 187.50n {vdd} 219.35n {vdd} 219.40n 0 227.35n 0 227.40n {vdd} 259.70n {vdd} 259.75n 0)
 xen ENI EN VDRV goltick_logic
 
 xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick

@@ -83,7 +83,8 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - A 5 ns PD pulse left the timer charged: BIAS_OK came back at once, the clock ran 28 % slow, then a 49 % runt.
      - high
      - SLEEP resets the timer completely; a latch holds BIAS_OK low until the timer has rerun.
-     - ``pdpulse`` (bias blocks, 0.2 to 20 ns) and ``pdstop`` (whole circuit, restart read whole).
+     - ``pdpulse`` (bias blocks, 0.2 to 20 ns, every corner at both supplies); ``startup`` with a 5 ns PD pulse:
+       rows ``pd_restart_settle``, ``pd_restart_no_early_pulse``, ``pd_restart_time``.
    * - F2
      - Each fF of wire per ring node moves f by about 6 %; the schematic guessed 1 fF.
      - high
@@ -138,9 +139,10 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - PD 260 ps into a high phase cut it to 79 %; PD before a rise let a 10 to 24 % runt out.
      - high
      - PD is taken like EN falling; the gate's SLEEP powers the bias and ring down once CLK_EN is low.
-     - ``pdstop``: rows ``pd_stop_pulse``, ``pd_out_low``; the gate's RTL bench at every phase.
+     - ``pdstop`` (PD of 0.2 to 20 ns at four phases): rows ``pd_stop_pulse``, ``pd_out_low``; the gate's RTL
+       bench at 20 phases.
    * - F13
      - At a 0.1 ns step the settled period scatters 1 %, so ``startup_settle`` measured the step.
      - medium
      - 20 ps steps while the ring runs; a coarse step only while it is parked.
-     - Rows ``wake_floor``, ``bounce_floor``, ``startup_floor``; ``pdstop`` prints its floor.
+     - Rows ``wake_floor``, ``bounce_floor``, ``startup_floor``; ``lsweep`` prints its own floor.

@@ -53,11 +53,18 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 - **The first wake post script read no column**: ngspice names wrdata columns v(node) and i(source). Fix: the
   reader maps them to node and source#branch.
 - **The pdn deck's file names were taken as variables** (`$lp.dat` reads a variable lp.dat). Fix: `{$lp}.dat`.
-- **The startup bench stalled at BIAS_OK's edge** ('timestep too small', at xpvdd.mid) once its parked span ran
-  at a 1 ns step: at 23.2 us on the first-cut mirror (trapezoidal rule, with and without the step limit) and at
-  1.99 us (tt) and 1.61 us (ff_hot) on the present mirror with gear integration. A copy of the ff_hot deck stopped
-  at 1.63 us ran past the edge with gear and KLU. Fix: gear and KLU in startup, powerup and pdstop, and a step
-  limit of about 0.5 ns before BIAS_OK.
+- **The startup bench stalled at BIAS_OK's edge** ('timestep too small' at xpvdd.mid, the VDD package node) once
+  its parked span ran at a 1 ns step: at 23.2 us on the first-cut mirror (trapezoidal rule, with and without a
+  step limit) and at 1.99 us (tt) and 1.61 us (ff_hot) on the present mirror with gear integration. Trapezoidal
+  with KLU stalled at 1.99 us at tt. Fix: gear and KLU, with the step held near 0.1 ns from PD to BIAS_OK.
+- **Breakpoints made a poor step limit.** An XSPICE oscillator driving a bridge gave steps under 21 ps while the
+  ring ran, but every breakpoint restarts the step small: the pdstop deck took 26,000 steps for its first 170 ns
+  and 814 s for one PD event and its restart at tt. Fix: a sine on a capacitor in the bench, 8.5 GHz while the
+  ring runs and 1.5 GHz before BIAS_OK, whose truncation error holds the step under 20 ps and near 0.1 ns with
+  no breakpoints.
+- **A period floor read as the largest deviation from the window's mean counted the bias's own drift.** The
+  startup run at ff_hot read 0.345 %, over a tenth of its row, while the bypass still opened. Fix: the floor is
+  the largest change from one period to the next.
 - **A bench control that steps inside a time step stalls the solver.** The first startup deck switched its
   timer and EN with comparisons in B sources. Fix: every bench control is a clamped linear ramp.
 - **The lsweep floor sits at the disturbances.** At 10 nH on the schematic, tt, the two ideal copies differ by
