@@ -88,8 +88,10 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
    * - F2
      - Each fF of wire per ring node moves f by about 6 %; the schematic guessed 1 fF.
      - high
-     - Wire from the planned folded row (2 fF, 11 % of the node); tt re-centred with it.
-     - ``ringload`` prints the gate and drain shares; ``freq_typ``.
+     - Wire from the planned folded row (2 fF, 11 % of the node); tt re-centred with it. The drawn row extracts
+       6.2 to 6.6 fF a node, so the ring is re-centred again before its layout key goes in.
+     - ``ringload`` prints the gate and drain shares; ``freq_typ``; ``ring.toml`` on the extracted ring; pending
+       ``extracted_rows``.
    * - F3
      - The RC dampers from source to tie cut the ties' isolation to 4.2 dB at 10 nH.
      - high
@@ -114,7 +116,7 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - The whole sign-off took 216 CPU-minutes, too long for a 2-core host.
      - medium
      - Filter bypass until BIAS_OK; short 1.2 V wake runs; 10 nH alone of ``lsweep`` in CI.
-     - ``/usr/bin/time`` of ``make test``, in the README.
+     - ``/usr/bin/time`` of ``make test``, in the README; pending ``cpu_budget``.
    * - F8
      - Gate leakage of the MOS filter capacitors through the filter resistors drifted the period by up to 2 %.
      - high
