@@ -34,6 +34,8 @@ clb BOUT 0 200f
 
 .save v(AOUT) v(BOUT) v(xa.clk) v(xb.clk) v(AVDD) v(AVSS) v(AEN) v(xa.pbias) v(xa.nbias) v(xa.iref)
 + v(xa.xmirror.nbr) v(xb.pbias) v(xb.nbias) v(xb.iref) v(xb.xmirror.nbr)
+* KLU: with the default solver the operating point failed at several corners and mismatch samples
+.options klu
 .tran 20p 145n
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ DECK = """* lsweep at {lnh} nH: two ideal copies, separate ties, strapped ties
 .include {root}/benches/package.spice
 .include {root}/benches/drive.spice
 .param lpin={lnh}n
-.options reltol=1e-4
+
 vdrv VDRV 0 {{vdd}}
 vpd PDI 0 0
 ven ENI 0 pwl(0 0 5n 0 5.05n {{vdd}})

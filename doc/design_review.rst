@@ -131,7 +131,9 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - No damper reaches Q 2 on the ties' mode without a path to the sources.
      - medium
      - Row ``pdn_ties_q`` retired, as the specification forbids such a path; the mode is left to the package.
-     - ``bounce_fstep``; ``pdn_tie_isolation`` with the clamps in place.
+       The clean-clone run of 76369a3 shows its cost: the undamped ties pull the bias while the clock runs
+       (bounce 32.5 ps at ss -40 C 1.08 V, bias lag up to 25 %); open, in doc/failures.md.
+     - ``bounce_fstep``; ``bounce_2nh``; ``wake_bias_lag``; ``pdn_tie_isolation`` with the clamps in place.
    * - F11
      - An ideal twin in the same deck solves at the same time points, so its floor reads zero.
      - medium

@@ -53,7 +53,7 @@ Python 3 with pytest (requirements.txt) and the ihp-sg13g2 kit under PDK_ROOT (d
 installs the Debian and Python packages it uses and checks the rest.
 
     make typ     # the whole oscillator at tt, from EN to a settled clock, with the gate in the run
-    make test    # the gate's RTL bench, the measurement tests, every configuration in signoff/, the pending list
+    make test    # the gate's RTL bench, the tests, the layout, every configuration in signoff/, the pending list
 
 | Target | What it does |
 |---|---|
@@ -62,7 +62,9 @@ installs the Debian and Python packages it uses and checks the rest.
 | `make gate-rtl` | the gate's RTL bench in Icarus |
 | `make measure-test` | the tests of benches/measure.py |
 | `make lsweep` | 1 to 10 nH, separate against strapped ties, recorded in doc/lsweep.csv |
-| `make split`, `make layout lvs pex`, `make model` | not built yet; each says so and exits non-zero |
+| `make layout` | draws the ring and the buffer from the kit's PCells (layout/core.py) and measures LU.b and the wide-line spaces (scripts/rules.py) |
+| `make lvs`, `make pex` | the drawn cells' DRC and LVS, and their extraction into build/extracted |
+| `make split`, `make model` | not built yet; each says so and exits non-zero |
 
 ## Benches
 
@@ -87,7 +89,47 @@ floor, the period scatter of a settled clock in the same deck, held to a tenth o
 
 ## Results
 
-RESULTS
+The figures below come from the clean-clone run of `.ci/run` on commit 76369a3 (2026-12-25, 8 cores), read from
+each bench run's printed figures; every figure is on the schematic, as goltick.toml does not use the drawn
+layouts yet. That run does not sign off: bounce_2nh and startup_settle, both met by the first cut, now miss, and
+several runs found no operating point. The commits after it add KLU to the whole-circuit benches, which
+converged copies of the failing bounce and wake decks, and drop lsweep's tighter tolerance; the whole run was
+not repeated after them.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| freq_typ | 460 to 540 MHz | 483.7 MHz | tt | met |
+| freq_typ_mismatch | 460 to 540 MHz | 476.6 to 487.7 MHz over nine samples | tt | sample 1 found no operating point |
+| freq_corners | 350 to 650 MHz | 370.7 MHz (ss_hot 1.08 V), 581.4 MHz (ff_cold 1.32 V) | every corner, both supplies | met |
+| wake_cycle10 | at most 2 % | 0.65 % | ff_cold 1.32 V | met |
+| bounce_2nh | at most 20 ps | 18.0 ps (ff_cold 1.32 V); 32.5 ps at ss_cold 1.08 V in a KLU copy of the deck | every corner, both supplies | missed |
+| power_run | below 800 uW | 570.6 uW | tt | met |
+| startup_settle | at most 2 % | 2.70 % | ff_cold | missed |
+| pd_stop_pulse, pd_out_low | at least 90 %, at most 2 periods | 96.7 %, 1.61 periods | tt, ss_hot | met |
+| pdn_tie_isolation | at least 10 dB | 19.3 dB | ff_cold | met |
+| pdn_rails_q | at most 2 | 1.39 | ff_hot | met |
+| wake_bias_lag | at most 0.5 % | 25.4 % | ff_cold 1.32 V | missed, pending |
+| bounce_lag | at most 5 ps | 436 ps | ff_cold 1.32 V | missed, pending |
+
+The misses share one cause, shown in doc/failures.md: with the source-to-tie dampers gone, the ties' own
+resonance rings with the clock's harmonics and the bias blocks, whose bodies sit on the ties, rectify it, so the
+bias current drifts while the clock runs (a wake deck at ff -40 C 1.32 V with the dampers put back held the
+bias still). The BIAS_OK delay after PD falls is 1.38 to 2.62 us over the corners, within its 5 us.
+
+The drawn cells pass their own configurations in the same run: ring.toml signs off (zero DRC errors, LVS match,
+378.8 to 473.7 MHz on ideal bias over its corners), and buffer.toml ends open on its edge row (106.9 ps at ss
+against 100 ps). The ring alone on ideal 50 uA bias at tt runs at 479.6 MHz on the schematic with its wire
+estimates and 463.4 MHz extracted (`signoff sim signoff/ring.toml ringfreq --corner tt`, with and without
+--schematic on a copy of the configuration that points at spice/goltick_ring.spice), so the extracted wires cost
+3.4 %, against the plan's aim of 3 %.
+
+The crossed corners (corners/crossed.toml, run once on 2026-12-25 with the present mirror and gate) sign off:
+phase margin at least 76.6 deg, rails Q at most 1.38, 460.7 to 527.6 MHz, wake error at most 0.15 %, narrowest
+stop pulse 96.8 %.
+
+CPU time: the clean-clone run's `make test` ran past 45 minutes on 8 cores, most of it lsweep's single 10 nH
+run; scripts/bench_times.py prints each bench's minutes from a run folder. The budget of 180 CPU-minutes and
+30 minutes on 8 cores is not met (pending: cpu_budget).
 
 ## Records
 

@@ -37,6 +37,21 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   2 nH.
 - **The source-to-tie dampers left Q at 1.9 at ff 95 C with 10 nH pins** (10.8 pF behind 35 ohm each). Fix: 16.3 pF
   each: Q at most 1.25 over the five corners.
+- **The source-to-tie dampers strapped the ties to the sources at the clock's frequency** (design review F3, F10).
+  Fix: dampers removed; the ties' own mode is left to the package and bounded by bounce_fstep.
+- **Without the dampers the ties ring, and the running clock pulls the bias.** In the clean-clone sign-off run of
+  76369a3, bounce at ss -40 C 1.08 V read a settled-period shift of 32.5 ps (limit 20 ps) and a bias change
+  still to come of 6.4 %; wake at ff -40 C 1.32 V read 25 %. A wake deck at ff -40 C 1.32 V, stopped at 80 ns,
+  showed FB (the top of R_SET) rising from 0.200 V to 0.221 V within 60 ns of EN with VREF ideal, NBR falling
+  37 mV and IREF rising 31 mV; the same deck with the first cut's source-to-tie dampers put back held FB at
+  0.199 V throughout. Cause: the ties' own resonance, which no on-chip element may now damp, is rung by the
+  clock's harmonics, and the bias blocks, whose bodies sit on the ties (rsil's body on VSUB, every MOS body on
+  VNW or VSUB), rectify it into a DC shift. Open: the bias must be made insensitive to the ties' ringing, or the
+  ringing reduced at its source, without a path from tie to source.
+- **The ties' isolation missed 10 dB at the hot corners** (pdn, powered down: 9.9 dB at ss_hot and 2.5 dB at
+  ff_hot at 10 nH), and read -7.6 dB at tt with the bias on. Cause: the mirror's MOS filter and timer capacitors,
+  bodies on VSUB and VNW, coupled the sources to the ties through their channels and wells. Fix: MIM capacitors in
+  the mirror; pdn now reads the isolation both powered down and running, 19.3 dB or more at every corner.
 
 ## Benches
 
@@ -62,17 +77,33 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   and 814 s for one PD event and its restart at tt. Fix: a sine on a capacitor in the bench, 8.5 GHz while the
   ring runs and 1.5 GHz before BIAS_OK, whose truncation error holds the step under 20 ps and near 0.1 ns with
   no breakpoints.
+- **Operating points failed in many whole-circuit runs** ('timestep too small' at the initial time point, at
+  xpvdd.mid) in the clean-clone run of 76369a3: nine bounce runs, one wake mismatch sample, four tiefault runs,
+  one pdpulse run. Copies of the failing bounce and wake decks with KLU converged (bounce at tt 1.32 V and at
+  ss -40 C 1.08 V, the wake's first mismatch sample). Fix: KLU in wake, bounce, pd, pdstop and tiefault.
+  tiefault at ss -40 C with KLU and a 1 Tohm shunt, and pdpulse at tt 1.08 V with the shunt, still failed.
+- **powerup stalled at tt 0.79 us into the supply ramp** with gear and KLU ('timestep too small' at xpvdd.mid),
+  also with a 1 Tohm shunt; it ran at the other four corners. Open.
 - **A period floor read as the largest deviation from the window's mean counted the bias's own drift.** The
   startup run at ff_hot read 0.345 %, over a tenth of its row, while the bypass still opened. Fix: the floor is
   the largest change from one period to the next.
 - **A bench control that steps inside a time step stalls the solver.** The first startup deck switched its
   timer and EN with comparisons in B sources. Fix: every bench control is a clamped linear ramp.
+- **lsweep's four-copy 10 nH run took over 45 minutes at reltol 1e-4** in the clean-clone run of 76369a3, the
+  longest single run of make test. Fix: the default tolerances; the second ideal copy measures the floor they
+  leave, and a gain is read only above ten floors.
 - **The lsweep floor sits at the disturbances.** At 10 nH on the schematic, tt, the two ideal copies differ by
   0.14 ps, against 0.39 ps (separate ties) and 0.13 ps (strapped): below ten floors, so no gain is read.
 - **bounce_fstep cannot reach 650 MHz at tt.** The bias saturates near 77 uA once VREF passes about 0.43 V
   (operating points of the bias blocks at tt), so the top step is VREF = 0.4 V, about 600 MHz on the ring alone.
 
 ## Gate (goltick_gate)
+
+- **The gate's RTL bench polled for BIAS_OK's fall before it happened, and timed SLEEP's fall against the wrong
+  edge** (31 listed misses on the first run). Fix: monitors record the PD, BIAS_OK and SLEEP edges.
+- **The timeout's 28 delay cells add 0.5 uA of power-down leakage at ff 95 C and 224 MOS to every
+  whole-circuit run.** The gate now has 552 MOS against 165 in the analog blocks, and the wake bench takes
+  1.04 s of CPU per simulated ns at tt against the first cut's 0.54 s. Open: an analog delay would be far smaller.
 
 - Yosys's read_slang refuses a flop with two asynchronous controls (RUN is set by EN with BIAS_OK and cleared by
   PD or BIAS_OK low). Fix: the flop is a small module read as a black box and mapped onto the kit's
@@ -84,6 +115,19 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   low in the operating point or from PD high.
 
 ## Mirror (goltick_mirror)
+
+- **The BIAS_OK latch sat at its midpoint at DC** when its clear came from the timer. Fix: the clear is the
+  latch's own delayed complement, with a threshold that leaves no second DC state.
+- **Clearing from a delayed copy of the latch made a ring oscillator in power-down** (15 uA). Fix: the clear is
+  taken from the latch's complement, which PD holds low.
+- **A 0.2 ns PD pulse was missed at ss_cold** (the PD port reached only 0.83 V). Fix: a weak pull-up on the
+  latch's complement, a 4 um set device and less load on it.
+- **The NBIAS bypass was too weak at ss_cold** (2 um: 54 kohm, NBIAS 22 mV off at BIAS_OK), and a 12 um pair
+  injected up to 290 uV. Fix: the wide pair with a small pair that opens later on a ramp.
+- **The PD clamps on PBIAS and NBIAS leaked through the filter resistors** (0.58 mV at ff_hot). Fix: removed; the
+  closed bypass carries the clamps on IREF and NBR.
+- **The ring's start kicks the MIM-filtered bias more at ss 95 C.** wake at ss_hot: 2.06 % of period still to
+  come at 1.08 V (limit 0.5 %). Open, listed as pending.
 
 - A cascode-gate sink mirrored from NBIAS had no headroom at ss -40 C 1.08 V. Fix: a weak-inversion NMOS pair
   and a replica diode with a series rppd set the cascode gate.
@@ -111,3 +155,12 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 - The pass device leaked about 0.5 uA into IREF in power-down at ff 95 C. Fix: a series switch (72 nA).
 - The tail's PD switch dropped 40 mV. Fix: 8 um wide (11 to 13 mV).
 - The start-up latch's running state with a dead core was a valid DC solution. Fix: a leaking restart device.
+
+## Layout (layout/core.py)
+
+- **pSD.b**: separate PMOS and tie pSD pieces lay under 0.31 um apart. Fix: one pSD over the PMOS rows, 0.5 um
+  gaps at the tie ring's corners.
+- **M1.b**: the buffer's VSS rail lay 0.15 um from the tie ring. Fix: the rail moved in.
+- **Ring tracks at 0.42 um pitch coupled up to 9.5 fF a node.** Fix: tracks ordered by least overlap at 0.75 um
+  pitch: 6.2 to 6.6 fF a node. Still three times the schematic's estimate; listed as pending.
+- **The drawn buffer's edge into 200 fF is 106.9 ps at ss 95 C 1.08 V** against 100 ps. Open, listed as pending.
