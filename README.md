@@ -104,6 +104,8 @@ not repeated after them.
 | wake_cycle10 | at most 2 % | 0.65 % | ff_cold 1.32 V | met |
 | bounce_2nh | at most 20 ps | 18.0 ps (ff_cold 1.32 V); 32.5 ps at ss_cold 1.08 V in a KLU copy of the deck | every corner, both supplies | missed |
 | power_run | below 800 uW | 570.6 uW | tt | met |
+| pd_current | below 2 uA | 1.18 uA | ff_hot | met |
+| stab_pm | at least 60 deg | 72.4 deg | ff_hot (tt 81.5, ss_cold 91.8) | met |
 | startup_settle | at most 2 % | 2.70 % | ff_cold | missed |
 | pd_stop_pulse, pd_out_low | at least 90 %, at most 2 periods | 96.7 %, 1.61 periods | tt, ss_hot | met |
 | pdn_tie_isolation | at least 10 dB | 19.3 dB | ff_cold | met |
