@@ -46,8 +46,9 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   37 mV and IREF rising 31 mV; the same deck with the first cut's source-to-tie dampers put back held FB at
   0.199 V throughout. Cause: the ties' own resonance, which no on-chip element may now damp, is rung by the
   clock's harmonics, and the bias blocks, whose bodies sit on the ties (rsil's body on VSUB, every MOS body on
-  VNW or VSUB), rectify it into a DC shift. Open: the bias must be made insensitive to the ties' ringing, or the
-  ringing reduced at its source, without a path from tie to source.
+  VNW or VSUB), rectify it into a DC shift. Open. A lead: the same deck with 100 ohm in series between each tie
+  pad and its on-chip net (ideal resistors in the bench, on the chip side of the pad's 3 pF) held FB within
+  1 mV and moved NBR by 4 mV instead of 37 mV, without any path from tie to source.
 - **The ties' isolation missed 10 dB at the hot corners** (pdn, powered down: 9.9 dB at ss_hot and 2.5 dB at
   ff_hot at 10 nH), and read -7.6 dB at tt with the bias on. Cause: the mirror's MOS filter and timer capacitors,
   bodies on VSUB and VNW, coupled the sources to the ties through their channels and wells. Fix: MIM capacitors in
