@@ -1,44 +1,11 @@
-* goltick_vtoi: V-to-I converter of the Goltick bias (IHP SG13G2, 1.2 V sg13_lv MOS)
-*
-* Sinks the reference current I_REF = I_RSIL + I_PTAT from IREF to VSS:
-*   I_RSIL = VREF / R_SET: a two-stage Miller op-amp (PMOS input pair, its input at 0.2 V) holds
-*            FB = VREF across R_SET (rsil, +3100 ppm/K) through the NMOS pass device XMP.
-*   I_PTAT = 4 x dV_SG / R_P: a self-biased PTAT core (PMOS pair in weak inversion, 8:1, over
-*            rppd R_P) mirrored into IREF by XNS. Its positive slope cancels the falling rsil share
-*            (Goltick architecture, Blocks item 1; design review R4), about 47% rsil, 53% PTAT.
-*
-* Ports: VREF  0.2 V reference, op-amp input only (gate of XM2, draws no current)
-*        PD    1 = power down: tail and second stage cut, pass gate to VSS, PTAT core stopped
-*        PBIAS mirror bias node: the op-amp tail XMT and second-stage load XM7 are P_U copies
-*        IREF  mirror reference-leg node, sunk to VSS
-*        VDD VSS sources; VNW every PMOS bulk; VSUB every NMOS bulk and resistor body
-*
-* Legs, tt 1.2 V 27 C, stand-in mirror leg (P_U diode on IREF = PBIAS)  (design review R6)
-*   I_REF from IREF                 50.0 uA   (rsil share 23.5 uA through XMP, PTAT share 26.5 uA through XNS)
-*   op-amp tail XMT                 10.4 uA   (P_U copy, 2.4u/12u x 50 uA)
-*   op-amp second stage XM7/XM6     10.4 uA   (P_U copy)
-*   PTAT core, two legs             2 x 6.7 uA
-*   start-up latch, PD_B inverter   0 (leakage only once running)
-*   own supply current (VDD + VNW)  34.3 uA, 41 uW; with I_REF the block takes 101 uW of the bias budget
-*
-* Measured on this netlist (plain ngspice, kit models, stand-in mirror leg; corners as the project's):
-*   I_REF: tt 50.0, ss_cold 43.7, ss_hot 43.8, ff_cold 60.0, ff_hot 59.5 uA; at tt 49.3 (1.08 V), 50.7 (1.32 V)
-*   I_REF over -40..95 C, max/min - 1: 1.8 % at tt, 1.7 % at ss 1.08 V, 2.1 % at ff 1.32 V
-*   loop (stab bench): phase margin 72..94 deg, crossover 8..21 MHz, gain margin 9.9 dB or more,
-*   at the five corners, each at 1.08 and 1.32 V
-*   start-up from PD falling: within 1 % of final in under 0.2 us at every corner
-*   PD at ff 95 C 1.32 V, IREF and PBIAS held at VDD: 38 nA from VDD, 72 nA into IREF
-*   saturated devices at ss -40 C 1.08 V: V_DS - V_DSsat 79 mV or more. At ss 95 C 1.08 V XNS sits
-*   at the edge of saturation (-4 mV; its V_DSsat grows hot, V(IREF) does not), which lowers the
-*   PTAT share there by about 1.6 % against IREF at 0.45 V
-*
+* goltick_vtoi
 .subckt goltick_vtoi VREF PD PBIAS IREF VDD VSS VNW VSUB
 
-* ---- PD_B: local inverter, minimum size (drives gates only)
+* pd_b, local inverter
 xmpi  PD_B PD VDD VNW  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmni  PD_B PD VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* ---- op-amp, first stage
+* op-amp, first stage
 * tail: P_U copy on PBIAS, 2.4u/12u of 50 uA = 10 uA; gm/I 4.9..7.3 /V
 xmt   TS PBIAS VDD VNW sg13_lv_pmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 * PD cut at the tail's drain, so that the tail stays an exact copy (source on VDD); its gate drive
@@ -54,7 +21,7 @@ xm2   X VREF CS VNW    sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68
 xm3   D1 D1 VSS VSUB   sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm4   X D1 VSS VSUB    sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* ---- op-amp, second stage (drives the pass gate G)
+* op-amp, second stage (drives the pass gate G)
 * twice XM4's width at twice its current: X sits at XM3's V_GS, so no systematic offset (-0.4 mV)
 xm6   G X VSS VSUB     sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * load: P_U copy, 10 uA
@@ -65,7 +32,7 @@ xm7s  G PD G7 VNW      sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u
 xcc   X CZ cap_cmim w=26u l=26u
 xrz   CZ G VSUB rppd w=1u l=38u
 
-* ---- pass device and R_SET
+* pass device and R_SET, the rsil share of I_REF (23.5 of 50 uA at tt)
 * PD cut in the pass drain: with the gate at VSS, the 32 um pass device alone leaked about 0.5 uA
 * (mostly gate-induced drain leakage) into IREF at ff 95 C; the narrow switch in series cuts it.
 * It costs 10 mV (13 mV at ss -40 C) of the pass device's V_DS, which the loop does not see.
@@ -80,7 +47,7 @@ istb  VSS FB dc 0
 * R_SET: rsil at w=2u (line-width effect, design review R6), 12 segments; 8.50 kohm at tt 27 C
 xrset FB VSS VSUB rsil w=2u l=202.2u b=11
 
-* ---- PTAT core: PMOS pair in weak inversion, 8:1, over rppd; NMOS mirror below it
+* ptat core, two legs of 6.7 uA; its share of I_REF is 26.5 uA at tt, so the sum is flat from -40 to 95 C
 * XPA (1 unit) diode, XPB (8 units) with R_P in its source: I = dV_SG / R_P, dV_SG about n Ut ln 8
 * (86 mV at tt); weak inversion keeps the slope near T and slightly concave, which offsets the
 * convex 1/R of rsil; R_P 12.8 kohm rppd (+170 ppm/K) gives 6.7 uA at tt
@@ -97,7 +64,7 @@ xna   PG NG VSS VSUB   sg13_lv_nmos w=2u l=7u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 xnb   NG NG VSS VSUB   sg13_lv_nmos w=2u l=7u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xns   IREF NG VSS VSUB sg13_lv_nmos w=8u l=7u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
-* ---- start-up latch of the PTAT core: kicks PG low while the core is dead, draws nothing once it runs
+* start-up latch of the PTAT core: kicks PG low while the core is dead, draws nothing once it runs
 * PD sets it (S high, X2 low) with its kick path cut; once PD falls XS1 pulls PG down until the
 * core's own current flips it: XS5 (gate NG) pulls S low against the weak XS2, XS3 (a copy on PG)
 * pulls X2 high against the weak XS4. Running: S at VSS, X2 at VDD, no path conducts.
@@ -111,7 +78,7 @@ xs4   X2 S VSS VSUB    sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28
 xs7   X2 VSS VSS VSUB  sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xs6   S PD_B VDD VNW   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* ---- PD clamps: no gate floats in power-down
+* pd clamps
 xmpd1 D1 PD VSS VSUB   sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmpd2 X PD VSS VSUB    sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmpd3 G PD VSS VSUB    sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
