@@ -129,9 +129,26 @@ The crossed corners (corners/crossed.toml, run once on 2026-12-25 with the prese
 phase margin at least 76.6 deg, rails Q at most 1.38, 460.7 to 527.6 MHz, wake error at most 0.15 %, narrowest
 stop pulse 96.8 %.
 
-CPU time: the clean-clone run's `make test` ran past 45 minutes on 8 cores, most of it lsweep's single 10 nH
-run; scripts/bench_times.py prints each bench's minutes from a run folder. The budget of 180 CPU-minutes and
-30 minutes on 8 cores is not met (pending: cpu_budget).
+CPU time: `/usr/bin/time` of that run's `make test` reads 324 CPU-minutes and 67.5 minutes on 8 cores, against
+the budget of 180 CPU-minutes and 30 minutes (pending: cpu_budget). Each bench's minutes in that run, from each
+run's start and end (`python3 scripts/bench_times.py build/signoff/goltick`); some bounce, tiefault and powerup
+runs stopped early at their failed operating points, and lsweep's single run, 57 minutes at reltol 1e-4, has
+since gone back to the default tolerance:
+
+| Bench | Runs | Longest run, min | All runs, min |
+|---|---|---|---|
+| bounce | 14 | 7.9 | 46.9 |
+| lsweep | 1 | 57.2 | 57.2 |
+| pd | 1 | 0.8 | 0.8 |
+| pdn | 5 | 1.3 | 5.1 |
+| pdpulse | 10 | 1.2 | 7.6 |
+| pdstop | 5 | 4.7 | 18.5 |
+| powerup | 5 | 12.3 | 42.1 |
+| stab | 5 | 0.0 | 0.1 |
+| startup | 6 | 13.9 | 70.3 |
+| tiefault | 5 | 11.1 | 15.3 |
+| wake | 21 | 4.9 | 56.2 |
+| all | 78 | 57.2 | 319.9 |
 
 ## Records
 
