@@ -50,7 +50,8 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   pad and its on-chip net (ideal resistors in the bench, on the chip side of the pad's 3 pF) held FB within
   1 mV and moved NBR by 4 mV instead of 37 mV, without any path from tie to source. A bounce deck at ss -40 C
   1.08 V with the same resistors read 12.2 ps (32.5 ps without them) and 40 ps still to come (limit 5 ps), so
-  100 ohm alone is not enough.
+  100 ohm alone is not enough; the full wake deck at ff -40 C 1.32 V with them read 3.4 % still to come, against
+  25 % without them and a 0.5 % budget.
 - **The ties' isolation missed 10 dB at the hot corners** (pdn, powered down: 9.9 dB at ss_hot and 2.5 dB at
   ff_hot at 10 nH), and read -7.6 dB at tt with the bias on. Cause: the mirror's MOS filter and timer capacitors,
   bodies on VSUB and VNW, coupled the sources to the ties through their channels and wells. Fix: MIM capacitors in
