@@ -78,9 +78,9 @@ floor, the period scatter of a settled clock in the same deck, held to a tenth o
 | bounce | The settled period on 2 nH pins against ideal pins, both in one run; stepped by VREF for bounce_fstep |
 | pd | Power-down current from a settled transient |
 | stab | Phase margin of the V-to-I loop by double injection |
-| startup | PD falling with EN high, BIAS_OK, the wake, and the filters' drift five time constants later |
+| startup | PD falling with EN high, BIAS_OK, the wake, and the filters' drift five time constants later; with pdpulse=1, the restart after a 5 ns PD pulse |
 | pdpulse | PD pulses of 0.2 to 20 ns on the bias blocks alone: the timer's complete reset and rerun |
-| pdstop | PD pulses at phases stepped across a period, each followed by a restart, on the whole circuit |
+| pdstop | PD pulses of 0.2 to 20 ns into a running clock at four phases, one IP copy each |
 | powerup | A supply ramp with PD low and the gate's flops pushed set |
 | pdn | The rails' impedance at 1 to 10 nH and the ties' isolation at 500 MHz |
 | tiefault | VNW, then VSUB, open at the board with the clock running |
