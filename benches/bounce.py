@@ -2,8 +2,6 @@
 import os
 import measure as m
 
-GM_OVER_I = 8.0         # the current-setting devices' gm/I bound (design review R7), 1/V
-
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -29,9 +27,9 @@ def main():
     m.emit("period_pkg_ps", a["period"] * 1e12)
     m.emit("period_ideal_ps", b["period"] * 1e12)
     m.emit("floor_ps", b["scatter_pct"] / 100 * b["period"] * 1e12)
-    m.emit("bias_lag_pct", GM_OVER_I * max(abs(x) for x in lag_a + lag_b) * 100)
+    m.emit("bias_lag_pct", m.GM_OVER_I * max(abs(x) for x in lag_a + lag_b) * 100)
     # both copies start alike, so what the filters still owe the shift is the difference of their lags
-    m.emit("lag_shift_ps", GM_OVER_I * max(abs(lag_a[0] - lag_b[0]), abs(lag_a[1] - lag_b[1])) * a["period"] * 1e12)
+    m.emit("lag_shift_ps", m.GM_OVER_I * max(abs(lag_a[0] - lag_b[0]), abs(lag_a[1] - lag_b[1])) * a["period"] * 1e12)
     m.emit("rail_mvpp", rail * 1e3)
 
 

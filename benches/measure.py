@@ -8,6 +8,9 @@ import os
 import sys
 
 
+GM_OVER_I = 8.0         # the current-setting devices' gm/I bound (design review R7), 1/V
+
+
 class MeasureError(Exception):
     pass
 
@@ -91,6 +94,22 @@ def peak_to_peak(t, v, t0, t1):
     if len(seg) < 2:
         raise MeasureError("too few points for a peak-to-peak figure")
     return max(seg) - min(seg)
+
+
+def high_widths(t, v, level, open_end=0.0):
+    """Widths of the high pulses of v across level. A pulse that rises within open_end of the data's end and
+    has not fallen is left out; any other pulse that never falls raises."""
+    rise = crossings(t, v, level, True)
+    fall = crossings(t, v, level, False)
+    widths = []
+    for r in rise:
+        nxt = [f for f in fall if f > r]
+        if not nxt and r > t[-1] - open_end:
+            continue
+        if not nxt:
+            raise MeasureError(f"a pulse rose at {r:.4e} s and never fell")
+        widths.append(nxt[0] - r)
+    return widths
 
 
 def out_periods(out_rise, clk_edges):

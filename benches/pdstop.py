@@ -28,13 +28,8 @@ def main():
             raise m.MeasureError(f"copy {k}: only {len(before)} CLK edges before PD")
         period = (before[-1] - before[-6]) / 5
         phases.append(((pd[0] - before[-1]) / period) % 1.0)
-        rise = m.crossings(t, d[f"out{k}"], half, True)
         fall = m.crossings(t, d[f"out{k}"], half, False)
-        for r in rise:
-            f = [x for x in fall if x > r]
-            if not f:
-                raise m.MeasureError(f"copy {k}: CLK_OUT rose at {r:.4e} s and never fell")
-            widths.append((f[0] - r) / (period / 2))
+        widths += [w / (period / 2) for w in m.high_widths(t, d[f"out{k}"], half)]
         after = [x for x in fall if x > pd[0]]
         if not after:
             raise m.MeasureError(f"copy {k}: CLK_OUT made no pulse after PD, so the stop was not exercised")

@@ -2,8 +2,6 @@
 import os
 import measure as m
 
-GM_OVER_I = 8.0         # the current-setting devices' gm/I bound (design review R7), 1/V
-
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -37,9 +35,9 @@ def main():
     m.emit("floor_pct", c["scatter_pct"])
     m.emit("first_out_edge", c["first_out_edge"], "{:d}")
     m.emit("early_out_pulses", len(early), "{:d}")
-    m.emit("drift_pbias_pct", GM_OVER_I * abs(lag[0]) * 100)
-    m.emit("drift_nbias_pct", GM_OVER_I * abs(lag[1]) * 100)
-    m.emit("drift_pct", GM_OVER_I * max(abs(x) for x in lag) * 100)
+    m.emit("drift_pbias_pct", m.GM_OVER_I * abs(lag[0]) * 100)
+    m.emit("drift_nbias_pct", m.GM_OVER_I * abs(lag[1]) * 100)
+    m.emit("drift_pct", m.GM_OVER_I * max(abs(x) for x in lag) * 100)
 
 
 if __name__ == "__main__":

@@ -2,8 +2,6 @@
 import os
 import measure as m
 
-GM_OVER_I = 8.0         # the current-setting devices' gm/I bound (design review R7), 1/V
-
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -26,17 +24,8 @@ def main():
     isup = [a + b for a, b in zip(d["vvdd#branch"], d["vvnw#branch"])]
     power = -vdd * m.mean_between(t, isup, t0, t1)
     bias = -vdd * m.mean_between(t, isup, t_en - 4e-9, t_en)
-    # narrowest high pulse over every stop and restart
-    orise = m.crossings(t, d["clk_out"], half, True)
-    ofall = m.crossings(t, d["clk_out"], half, False)
-    widths = []
-    for r in orise:
-        nxt = [f for f in ofall if f > r]
-        if not nxt and r > t[-1] - period:
-            continue  # the run ends inside this pulse
-        if not nxt:
-            raise m.MeasureError(f"CLK_OUT rose at {r:.4e} s and never fell")
-        widths.append(nxt[0] - r)
+    # narrowest high pulse over every stop and restart; the run may end inside the last one
+    widths = m.high_widths(t, d["clk_out"], half, open_end=period)
     lag = m.bias_lag(t, d["vdd"], d["vss"], d["xdut.pbias"], d["xdut.iref"], d["xdut.nbias"],
                      d["xdut.xmirror.nbr"], t0, t1, t_en - 4e-9, t_en)
     rail = m.peak_to_peak(t, [a - b for a, b in zip(d["vdd"], d["vss"])], t0, t1)
@@ -51,7 +40,7 @@ def main():
     m.emit("min_pulse_pct", min(widths) / (period / 2) * 100)
     m.emit("pulses_checked", len(widths), "{:d}")
     m.emit("stops", len(en_fall), "{:d}")
-    m.emit("bias_lag_pct", GM_OVER_I * max(abs(x) for x in lag) * 100)
+    m.emit("bias_lag_pct", m.GM_OVER_I * max(abs(x) for x in lag) * 100)
     m.emit("rail_mvpp", rail * 1e3)
 
 

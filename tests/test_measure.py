@@ -170,3 +170,13 @@ def test_bias_lag_sign_and_size():
     lp, ln = m.bias_lag(t, vdd, vss, pbias, raw_p, nbias, raw_n, 2.0, 4.0, 0.0, 1.0)
     assert lp == pytest.approx(1e-3, rel=1e-6)
     assert ln == pytest.approx(-2e-3, rel=1e-6)
+
+
+# pulse widths
+
+def test_high_widths_known_pulses_and_open_end():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    v = [0.0, 1.0, 1.0, 0.0, 0.0, 1.0, 1.0]
+    assert m.high_widths(t, v, 0.5, open_end=2.0) == pytest.approx([2.0])
+    with pytest.raises(m.MeasureError, match="never fell"):
+        m.high_widths(t, v, 0.5)
