@@ -1,15 +1,16 @@
 * goltick_mirror: wide-swing cascoded pmos mirror, rc filters, start-up and bias_ok timer
 .subckt goltick_mirror IREF PD PBIAS NBIAS BIAS_OK VDD VSS VNW VSUB
 
-* local ties
-* The ties ring at their package resonance while the buffer switches; bodies held behind 5 kohm follow
-* this block's sources through their own junctions instead, and nothing rectifies the ringing into the bias.
+* local ties of the bias devices
+* the ties ring at their package resonance while the buffer switches; behind 5 kohm the bias devices'
+* bodies follow their own sources through their junctions, so nothing rectifies the ringing into the bias.
+* the logic stays on the pins: with its latches on a local tie the solver found no operating point.
 xrtn VNW VNWL VSUBL rppd w=2u l=38u
 xrts VSUB VSUBL VSUBL rppd w=2u l=38u
 
 * pd_b
-XMPDI PDB PD VDD VNWL sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNDI PDB PD VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPDI PDB PD VDD VNW sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNDI PDB PD VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * reference leg, I_REF (50 uA at tt)
 * p_u: fixed unit, V_SG 0.67 V at tt; gm/I under 8 /V
@@ -56,14 +57,14 @@ XBSN NBR SWN NBIAS VSUBL sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 XBSP NBR SWP NBIAS VNWL sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * its gates: DA = not W rising slowly, SWN = not DA falling slowly, SWP = not SWN rising slowly;
 * each closes at once
-XMDAP DA W VDD VNWL sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMDAN DA W VSS VSUBL sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMDAP DA W VDD VNW sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMDAN DA W VSS VSUB sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCDA DA VSS cap_cmim w=16u l=16u
-XMSWP SWN DA VDD VNWL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMSWN SWN DA VSS VSUBL sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMSWP SWN DA VDD VNW sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSWN SWN DA VSS VSUB sg13_lv_nmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XCSWN SWN VSS cap_cmim w=14u l=14u
-XMSPN SWP SWN VSS VSUBL sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMSPP SWP SWN VDD VNWL sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMSPN SWP SWN VSS VSUB sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMSPP SWP SWN VDD VNW sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XCSWP SWP VDD cap_cmim w=10u l=10u
 
 * pd clamps; the closed bypass carries them to PBIAS and NBIAS, whose own clamps leaked
@@ -78,42 +79,42 @@ XMSW NW PD VSS VSUBL sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 XMS1 IREF GS SEN1 VSUBL sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMS2 SEN1 GS VSS VSUBL sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMDET X PBIAS VDD VNWL sg13_lv_pmos w=1.2u l=1u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-XMPDN X GS VSS VSUBL sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMXR X PD VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPDN X GS VSS VSUB sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMXR X PD VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * re-arm if the bias dies: V_GS = IREF - NBR, under 0.2 V while running
-XMRA X IREF NBR VSUBL sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMRA X IREF NBR VSUB sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * GS = nor(X, PD)
-XMGP1 GP PD VDD VNWL sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMGP2 GS X GP VNWL sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMGN1 GS X VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMGN2 GS PD VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMGP1 GP PD VDD VNW sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMGP2 GS X GP VNW sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMGN1 GS X VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMGN2 GS PD VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * reset latch: RQ = nor(CLR, RQB), RQB = nor(PD, RQ)
 * a pd edge of any width pulls RQB low, and RQB's weak pull-up lets RQ rise before it recovers.
 * CLR is RQB inverted and delayed, at a higher threshold than RQ's gate, so at dc nor(CLR, RQB) is
 * low for any RQB: the latch clears itself after the hold and has no second state.
-XMQP1 QA PD VDD VNWL sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMQP2 RQB RQ QA VNWL sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMQN1 RQB PD VSS VSUBL sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMQN2 RQB RQ VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMRP1 QB CLR VDD VNWL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMRP2 RQ RQB QB VNWL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMRN1 RQ CLR VSS VSUBL sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMRN2 RQ RQB VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMQP1 QA PD VDD VNW sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMQP2 RQB RQ QA VNW sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMQN1 RQB PD VSS VSUB sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMQN2 RQB RQ VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRP1 QB CLR VDD VNW sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRP2 RQ RQB QB VNW sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRN1 RQ CLR VSS VSUB sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMRN2 RQ RQB VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * hold: HB = not RQB at a high threshold, HS = not HB at a low one, then CLR rises through a weak
 * long pmos into a mim capacitor, tens of timer-reset time constants, and falls at once
-XMH1P HB RQB VDD VNWL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMH1N HB RQB VSS VSUBL sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMH2P HS HB VDD VNWL sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMH2N HS HB VSS VSUBL sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMH3P CLR HS VDD VNWL sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMH3N CLR HS VSS VSUBL sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMH1P HB RQB VDD VNW sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMH1N HB RQB VSS VSUB sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMH2P HS HB VDD VNW sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMH2N HS HB VSS VSUB sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMH3P CLR HS VDD VNW sg13_lv_pmos w=0.15u l=8u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XMH3N CLR HS VSS VSUB sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XCH CLR VSS cap_cmim w=7u l=7u
 
 * timer reset: T to VSS while RQ is set, in pd, and while the start-up latch is set
-XMTQ T RQ VSS VSUBL sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMTP T PD VSS VSUBL sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMTG T GS VSS VSUBL sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMTQ T RQ VSS VSUB sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMTP T PD VSS VSUB sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMTG T GS VSS VSUB sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * timer run, I_REF/200 (0.25 uA at tt)
 * a p_u copy on the filtered PBIAS charges a mim capacitor to VSS
@@ -122,24 +123,24 @@ XMT2 TS1 PBIAS VDD VNWL sg13_lv_pmos w=0.3u l=2.5u ng=1 ad=0.102p as=0.102p pd=1
 XCT T VSS cap_cmim w=24u l=24u
 
 * schmitt trigger on T: Y falls once T has run up
-XMST1 SP T VDD VNWL sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMST2 Y T SP VNWL sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMST3 SP Y VSS VNWL sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMST4 Y T SN VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMST5 SN T VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMST6 SN Y VDD VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMST1 SP T VDD VNW sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMST2 Y T SP VNW sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMST3 SP Y VSS VNW sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMST4 Y T SN VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMST5 SN T VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMST6 SN Y VDD VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * OKI = nor(Y, PD, RQ); W = not OKI
-XMOP1 OA Y VDD VNWL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMOP2 OB PD OA VNWL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMOP3 OKI RQ OB VNWL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMON1 OKI Y VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMON2 OKI PD VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMON3 OKI RQ VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XMWP W OKI VDD VNWL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMWN W OKI VSS VSUBL sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMOP1 OA Y VDD VNW sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMOP2 OB PD OA VNW sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMOP3 OKI RQ OB VNW sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMON1 OKI Y VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMON2 OKI PD VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMON3 OKI RQ VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMWP W OKI VDD VNW sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMWN W OKI VSS VSUB sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * output inverter; the bypass gates take W and OKI, never the port, which a bench may hold low
-XMOP BIAS_OK W VDD VNWL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMON BIAS_OK W VSS VSUBL sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMOP BIAS_OK W VDD VNW sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMON BIAS_OK W VSS VSUB sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .ends goltick_mirror

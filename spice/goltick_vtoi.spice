@@ -1,15 +1,16 @@
 * goltick_vtoi
 .subckt goltick_vtoi VREF PD PBIAS IREF VDD VSS VNW VSUB
 
-* local ties
-* The ties ring at their package resonance while the buffer switches; bodies held behind 5 kohm follow
-* this block's sources through their own junctions instead, and nothing rectifies the ringing into the bias.
+* local ties of the bias devices
+* the ties ring at their package resonance while the buffer switches; behind 5 kohm the bias devices'
+* bodies follow their own sources through their junctions, so nothing rectifies the ringing into the bias.
+* the logic stays on the pins: with its latches on a local tie the solver found no operating point.
 xrtn VNW VNWL VSUBL rppd w=2u l=38u
 xrts VSUB VSUBL VSUBL rppd w=2u l=38u
 
 * pd_b, local inverter
-xmpi  PD_B PD VDD VNWL  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmni  PD_B PD VSS VSUBL sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmpi  PD_B PD VDD VNW  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmni  PD_B PD VSS VSUB sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * op-amp, first stage
 * tail: P_U copy on PBIAS, 2.4u/12u of 50 uA = 10 uA; gm/I 4.9..7.3 /V
@@ -75,20 +76,20 @@ xns   IREF NG VSS VSUBL sg13_lv_nmos w=8u l=7u ng=4 ad=1.52p as=2.12p pd=9.52u p
 * core's own current flips it: XS5 (gate NG) pulls S low against the weak XS2, XS3 (a copy on PG)
 * pulls X2 high against the weak XS4. Running: S at VSS, X2 at VDD, no path conducts.
 * XS7 (gate at VSS) only leaks: it takes X2 low if the core ever stops, so that the latch restarts it.
-xs1   PG S S1 VSUBL     sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xs1b  S1 PD_B VSS VSUBL sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xs2   S X2 VDD VNWL     sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xs5   S NG VSS VSUBL    sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xs3   X2 PG VDD VNWL    sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xs4   X2 S VSS VSUBL    sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xs7   X2 VSS VSS VSUBL  sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xs6   S PD_B VDD VNWL   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xs1   PG S S1 VSUB     sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xs1b  S1 PD_B VSS VSUB sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xs2   S X2 VDD VNW     sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xs5   S NG VSS VSUB    sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xs3   X2 PG VDD VNW    sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs4   X2 S VSS VSUB    sg13_lv_nmos w=0.3u l=4u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xs7   X2 VSS VSS VSUB  sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xs6   S PD_B VDD VNW   sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * pd clamps
-xmpd1 D1 PD VSS VSUBL   sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmpd2 X PD VSS VSUBL    sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmpd3 G PD VSS VSUBL    sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmpd4 PG PD_B VDD VNWL  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xmpd5 NG PD VSS VSUBL   sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmpd1 D1 PD VSS VSUB   sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmpd2 X PD VSS VSUB    sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmpd3 G PD VSS VSUB    sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmpd4 PG PD_B VDD VNW  sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmpd5 NG PD VSS VSUB   sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 .ends goltick_vtoi
