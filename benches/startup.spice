@@ -43,7 +43,7 @@ xstep CTL goltick_steplimit
 + v(xdut.iref) v(xdut.xmirror.nbr)
 * gear and KLU: with the trapezoidal rule, with gear alone or with KLU alone, the run stalled at BIAS_OK's edge
 .options method=gear klu
-.tran 1n 40u
+.tran 1n 40u 0 20n
 .control
 set num_threads=1
 * five time constants of the slowest filter (53 kHz, 3.0 us) after BIAS_OK

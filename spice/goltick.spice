@@ -3,7 +3,8 @@
 .subckt goltick VDD VSS VNW VSUB VREF EN PD CLK_OUT
 xvtoi VREF SLEEP PBIAS IREF VDD VSS VNW VSUB goltick_vtoi
 xmirror IREF SLEEP PBIAS NBIAS BIAS_OK VDD VSS VNW VSUB goltick_mirror
-xring PBIAS NBIAS RUN SLEEP CLK_EN CLK GCLK VDD VSS VNW VSUB goltick_ring
+xties VNW VSUB VNWR VSUBR goltick_ties
+xring PBIAS NBIAS RUN SLEEP CLK_EN CLK GCLK VDD VSS VNWR VSUBR goltick_ring
 xgate CLK EN PD BIAS_OK RUN CLK_EN SLEEP VDD VSS goltick_gate
 xbuffer GCLK CLK_OUT VDD VSS VNW VSUB goltick_buffer
 .ends goltick

@@ -46,12 +46,27 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   37 mV and IREF rising 31 mV; the same deck with the first cut's source-to-tie dampers put back held FB at
   0.199 V throughout. Cause: the ties' own resonance, which no on-chip element may now damp, is rung by the
   clock's harmonics, and the bias blocks, whose bodies sit on the ties (rsil's body on VSUB, every MOS body on
-  VNW or VSUB), rectify it into a DC shift. Open. A lead: the same deck with 100 ohm in series between each tie
-  pad and its on-chip net (ideal resistors in the bench, on the chip side of the pad's 3 pF) held FB within
-  1 mV and moved NBR by 4 mV instead of 37 mV, without any path from tie to source. A bounce deck at ss -40 C
-  1.08 V with the same resistors read 12.2 ps (32.5 ps without them) and 40 ps still to come (limit 5 ps), so
-  100 ohm alone is not enough; the full wake deck at ff -40 C 1.32 V with them read 3.4 % still to come, against
-  25 % without them and a 0.5 % budget.
+  VNW or VSUB), rectify it into a DC shift. A replay deck (the bias blocks alone, their four rails driven with
+  the waveforms of that wake deck) split the cause: VDD moving against a still VNW drove the mirror's IREF, and
+  VSUB moving against VSS drove FB, 11 mV with the rails held still. Three attempts:
+  1. 100 ohm in series between each tie pad and its on-chip net (ideal resistors in a bench copy): FB within
+     1 mV in the wake deck, but bounce at ss -40 C 1.08 V read 12.2 ps and 40 ps still to come, and the wake at
+     ff -40 C 1.32 V 3.4 % still to come.
+  2. The bias blocks' bodies on local tie nets behind 5 kohm rppd each (in the replay deck: 3 kohm and up held
+     FB and IREF; 1 kohm on VNW alone did not): wake at ff -40 C 1.32 V 0.96 % still to come against 25 %,
+     startup at ff -40 C 0.41 % against 2.70 %; but bounce at ss -40 C 1.08 V read 36.1 ps, as the ring's own
+     starvers still sat on the ringing ties.
+  3. The ring's bodies on local ties behind 5 kohm too (goltick_ties): bounce at ss -40 C 1.08 V 3.6 ps in a
+     bench copy (18.7 ps with the starvers alone on them).
+  Fix: attempts 2 and 3 together. The local nets follow their own sources through the devices' junctions above
+  the package resonance; no path joins a tie to a source. The schematic holds no n-well-to-substrate junction,
+  which couples a local well to the substrate; the substrate network will show how much of the effect stays.
+- **Every device of the bias blocks on a local tie left some operating points without a solution** (bounce at
+  ss -40 C 1.08 V, the latch loop's DC sweep in the mirror at five of ten corners and supplies), and a 1 um wide
+  5 kohm part failed where a 2 um one passed. Cause: the local node is held only by a resistor and by junctions,
+  and the solver's steps through a latch's flip carried it far off. Fix: the latches and logic stay on the pins;
+  only the bias devices sit on the local ties; 2 um wide parts. The DC sweep then passed at every corner and
+  supply, and the bounce deck found its operating point.
 - **The ties' isolation missed 10 dB at the hot corners** (pdn, powered down: 9.9 dB at ss_hot and 2.5 dB at
   ff_hot at 10 nH), and read -7.6 dB at tt with the bias on. Cause: the mirror's MOS filter and timer capacitors,
   bodies on VSUB and VNW, coupled the sources to the ties through their channels and wells. Fix: MIM capacitors in
