@@ -27,7 +27,7 @@ corners:
 	signoff sim $(CONFIG) wake -j $(JOBS)
 	signoff run corners/crossed.toml -j $(JOBS)
 
-GATE_SRC := rtl/goltick_gate.sv synth/goltick_gate.tcl scripts/gate_netlist.py
+GATE_SRC := rtl/goltick_gate.sv synth/goltick_gate.tcl scripts/gate_netlist.py spice/goltick_gate_delay.spice
 
 # sign-off's rebuilt check compares build/gate/goltick_gate.spice with the committed copy, which `make gate` renews
 gate: build/gate/goltick_gate.spice

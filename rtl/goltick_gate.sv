@@ -61,12 +61,10 @@ module goltick_gate (
   // sleep once the clock is shut, or after a timeout should the clock have stopped
   // The timeout must outlast the slowest normal stop (1.5 periods at 350 MHz) at the
   // fast corner and stay within 20 ns at the slow one. A cleared request leaves the
-  // line high for its own delay, so a new PD then gets SLEEP at once; that is safe,
-  // as the clear needed BIAS_OK low, which parks the ring for the bias timer's rerun.
+  // line high for its short fall delay, so a new PD then gets SLEEP at once; that is
+  // safe, as the clear needed BIAS_OK low, which parks the ring for the bias timer's rerun.
   logic timeout;
-  goltick_gate_delay #(
-      .STAGES(28)
-  ) u_timeout (
+  goltick_gate_delay u_timeout (
       .a(request),
       .y(timeout)
   );
@@ -75,9 +73,9 @@ module goltick_gate (
 
 endmodule
 
-// The three modules below are read as black boxes by the synthesis script and mapped
-// onto kit cells there. They stay in the gate's file because they serve it alone
-// (lint waiver DECLFILENAME).
+// The three modules below are read as black boxes by the synthesis script, which maps
+// the first two onto kit cells and leaves the delay as an instance of its own cell.
+// They stay in the gate's file because they serve it alone (lint waiver DECLFILENAME).
 /* verilator lint_off DECLFILENAME */
 
 // rising-edge flop with asynchronous set and clear (sg13g2_sdfbbp_1)
@@ -118,17 +116,19 @@ module goltick_gate_latch (
 
 endmodule
 
-// delay line of sg13g2_dlygate4sd3_1 cells
-// The delay below is one cell's rise at the typical corner; corners are checked on
-// the kit's cell SPICE, not here.
-module goltick_gate_delay #(
-    parameter int STAGES = 1
-) (
+// hand-written RC delay cell (goltick_gate_delay)
+// Rise and fall are its typical delays; a high pulse shorter than the rise is
+// swallowed, as the cell's ramp is refilled when A falls. Corners are checked on the
+// cell's SPICE, not here.
+module goltick_gate_delay (
     input  logic a,
-    output logic y
+    output wire  y
 );
 
-  assign #(STAGES * 0.35) y = a;
+  // Lint keeps the rise alone (waiver RISEFALLDLY); the bench runs in Icarus.
+  /* verilator lint_off RISEFALLDLY */
+  assign #(9.2, 0.9) y = a;
+  /* verilator lint_on RISEFALLDLY */
 
 endmodule
 

@@ -8,6 +8,11 @@ Reads the mapped netlist that synth/goltick_gate.tcl writes (Yosys JSON) and the
 pin name in the order of the kit's .subckt line (outputs, inputs, then VDD VSS).
 Yosys's own write_spice takes the Liberty's pin order, which differs.
 
+One instance is no kit cell: the timeout, which synthesis leaves as a black box of
+type goltick_gate_delay. It is written as an instance of the project's hand-written
+subcircuit of that name (A Y VDD VSS, read from its SPICE file), its RTL pins a and y
+matched by name. Any other cell type that is not in the kit stops the script.
+
 The subcircuit's pins are fixed by the project: CLK EN PD BIAS_OK RUN CLK_EN SLEEP VDD VSS.
 The kit's cells are not included: a bench includes the kit's cell SPICE itself.
 Python 3 standard library only.
@@ -26,10 +31,14 @@ OUTPUTS = {"Q", "Q_N", "X", "Y", "Z", "L_HI", "L_LO", "GCLK"}  # the kit's outpu
 RTL = "rtl/goltick_gate.sv"
 SYNTH = "synth/goltick_gate.tcl"
 ME = "scripts/gate_netlist.py"
+DELAY = "goltick_gate_delay"
+DELAY_SPICE = "spice/goltick_gate_delay.spice"
+DELAY_PINS = ["A", "Y", "VDD", "VSS"]
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
 
-def kit_cells(path):
-    """Pin order and transistor count of each .subckt in the kit's cell SPICE."""
+def spice_cells(path):
+    """Pin order and transistor count of each .subckt in a SPICE file."""
     cells = {}
     name = None
     with open(path) as spice:
@@ -40,12 +49,24 @@ def kit_cells(path):
             key = words[0].lower()
             if key == ".subckt":
                 name = words[1]
-                cells[name] = {"pins": words[2:], "mos": 0}
+                cells[name] = {"pins": [w for w in words[2:] if "=" not in w], "mos": 0}
             elif key == ".ends":
                 name = None
-            elif name and key[0] in "mx":
+            elif name and key[0] == "m":
+                cells[name]["mos"] += 1
+            elif name and key[0] == "x" and any(w in MOS_MODELS for w in words[1:]):
                 cells[name]["mos"] += 1
     return cells
+
+
+def delay_cell(path):
+    """The hand-written delay cell's pins and MOS count, checked against the project's pins."""
+    own = spice_cells(path)
+    if DELAY not in own:
+        sys.exit("%s: no .subckt %s in %s" % (ME, DELAY, path))
+    if own[DELAY]["pins"] != DELAY_PINS:
+        sys.exit("%s: %s in %s has pins %s, expected %s" % (ME, DELAY, path, own[DELAY]["pins"], DELAY_PINS))
+    return own[DELAY]
 
 
 def spice_name(name):
@@ -67,9 +88,13 @@ def main():
         ),
         help="the kit's standard-cell SPICE (default under $PDK_ROOT)",
     )
+    ap.add_argument("--delay", default=DELAY_SPICE, help="the delay cell's SPICE (default %s)" % DELAY_SPICE)
     args = ap.parse_args()
 
-    cells = kit_cells(args.cells)
+    cells = spice_cells(args.cells)
+    if DELAY in cells:
+        sys.exit("%s: %s also names a cell in %s" % (ME, DELAY, args.cells))
+    cells[DELAY] = delay_cell(args.delay)
     with open(args.json) as f:
         design = json.load(f)
     creator = design.get("creator", "Yosys").split(" (")[0]
@@ -107,11 +132,13 @@ def main():
     for cname, cell in sorted(module["cells"].items()):
         ctype = cell["type"]
         if ctype not in cells:
-            sys.exit("%s: cell %s has no subcircuit in %s" % (ME, ctype, args.cells))
+            sys.exit("%s: cell %s (%s) is neither a kit cell in %s nor %s" % (ME, cname, ctype, args.cells, DELAY))
         conns = cell["connections"]
+        if ctype == DELAY:
+            conns = {pin.upper(): bits for pin, bits in conns.items()}
         for pin, bits in conns.items():
             if pin not in cells[ctype]["pins"] or len(bits) > 1:
-                sys.exit("%s: pin %s of %s (%s) does not match the kit's subcircuit" % (ME, pin, cname, ctype))
+                sys.exit("%s: pin %s of %s (%s) does not match the subcircuit of %s" % (ME, pin, cname, ctype, ctype))
         label = None
         for pin, bits in sorted(conns.items()):
             if pin in OUTPUTS and len(bits) == 1 and isinstance(bits[0], int):
@@ -141,16 +168,21 @@ def main():
         total_mos += cells[ctype]["mos"]
         counts[ctype] = counts.get(ctype, 0) + 1
 
+    if counts.get(DELAY) != 1:
+        sys.exit("%s: %d instances of %s, expected one" % (ME, counts.get(DELAY, 0), DELAY))
+
     with open(args.out, "w") as out:
         out.write(
             "* Generated file, do not edit: written by %s from the Yosys netlist %s,\n"
-            "* the mapping of %s by %s (%s) onto the kit's sg13g2_stdcell cells.\n"
-            % (ME, os.path.basename(args.json), RTL, SYNTH, creator)
+            "* the mapping of %s by %s (%s) onto the kit's sg13g2_stdcell cells\n"
+            "* and the hand-written %s.\n"
+            % (ME, os.path.basename(args.json), RTL, SYNTH, creator, DELAY)
         )
         out.write(
-            "* Pins connect by name in the order of the kit's cell SPICE .subckt lines.\n"
-            "* The kit's cells tie their wells to VDD and VSS (the gate is the exception\n"
-            "* to the tie rule). Include the kit's sg13g2_stdcell.spice beside this file.\n"
+            "* Pins connect by name in the order of the cells' SPICE .subckt lines.\n"
+            "* The cells tie their wells to VDD and VSS (the gate is the exception to the\n"
+            "* tie rule). Include the kit's sg13g2_stdcell.spice and %s beside this file.\n"
+            % DELAY_SPICE
         )
         out.write("* %d cells, %d MOS:" % (sum(counts.values()), total_mos))
         for ctype in sorted(counts):

@@ -1,9 +1,10 @@
 * Generated file, do not edit: written by scripts/gate_netlist.py from the Yosys netlist goltick_gate.json,
-* the mapping of rtl/goltick_gate.sv by synth/goltick_gate.tcl (Yosys 0.69+post) onto the kit's sg13g2_stdcell cells.
-* Pins connect by name in the order of the kit's cell SPICE .subckt lines.
-* The kit's cells tie their wells to VDD and VSS (the gate is the exception
-* to the tie rule). Include the kit's sg13g2_stdcell.spice beside this file.
-* 53 cells, 552 MOS: a21oi_1 x1 and2_1 x1 dfrbpq_1 x5 dlhrq_1 x1 dlygate4sd3_1 x28 inv_1 x6 lgcp_1 x1 nand2_1 x1 nand3_1 x1 o21ai_1 x1 or2_1 x2 sdfbbp_1 x1 tiehi x1 tielo x1 xnor2_1 x1 xor2_1 x1
+* the mapping of rtl/goltick_gate.sv by synth/goltick_gate.tcl (Yosys 0.69+post) onto the kit's sg13g2_stdcell cells
+* and the hand-written goltick_gate_delay.
+* Pins connect by name in the order of the cells' SPICE .subckt lines.
+* The cells tie their wells to VDD and VSS (the gate is the exception to the
+* tie rule). Include the kit's sg13g2_stdcell.spice and spice/goltick_gate_delay.spice beside this file.
+* 26 cells, 337 MOS: goltick_gate_delay x1 a21oi_1 x1 and2_1 x1 dfrbpq_1 x5 dlhrq_1 x1 inv_1 x6 lgcp_1 x1 nand2_1 x1 nand3_1 x1 o21ai_1 x1 or2_1 x2 sdfbbp_1 x1 tiehi x1 tielo x1 xnor2_1 x1 xor2_1 x1
 
 .subckt goltick_gate CLK EN PD BIAS_OK RUN CLK_EN SLEEP VDD VSS
 xinv_1 n10 count0 VDD VSS sg13g2_inv_1
@@ -31,32 +32,5 @@ xtiehi n30 VDD VSS sg13g2_tiehi
 xtielo n31 VDD VSS sg13g2_tielo
 xrequest request n30 PD n28 VDD VSS sg13g2_dlhrq_1
 xrun RUN nc_run_q_n CLK n31 BIAS_OK n31 n31 n26 VDD VSS sg13g2_sdfbbp_1
-xu_timeout_tap1 u_timeout_tap1 request VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap11 u_timeout_tap11 u_timeout_tap10 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap12 u_timeout_tap12 u_timeout_tap11 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap13 u_timeout_tap13 u_timeout_tap12 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap14 u_timeout_tap14 u_timeout_tap13 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap15 u_timeout_tap15 u_timeout_tap14 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap16 u_timeout_tap16 u_timeout_tap15 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap17 u_timeout_tap17 u_timeout_tap16 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap18 u_timeout_tap18 u_timeout_tap17 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap19 u_timeout_tap19 u_timeout_tap18 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap20 u_timeout_tap20 u_timeout_tap19 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap2 u_timeout_tap2 u_timeout_tap1 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap21 u_timeout_tap21 u_timeout_tap20 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap22 u_timeout_tap22 u_timeout_tap21 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap23 u_timeout_tap23 u_timeout_tap22 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap24 u_timeout_tap24 u_timeout_tap23 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap25 u_timeout_tap25 u_timeout_tap24 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap26 u_timeout_tap26 u_timeout_tap25 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap27 u_timeout_tap27 u_timeout_tap26 VDD VSS sg13g2_dlygate4sd3_1
-xtimeout timeout u_timeout_tap27 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap3 u_timeout_tap3 u_timeout_tap2 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap4 u_timeout_tap4 u_timeout_tap3 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap5 u_timeout_tap5 u_timeout_tap4 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap6 u_timeout_tap6 u_timeout_tap5 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap7 u_timeout_tap7 u_timeout_tap6 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap8 u_timeout_tap8 u_timeout_tap7 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap9 u_timeout_tap9 u_timeout_tap8 VDD VSS sg13g2_dlygate4sd3_1
-xu_timeout_tap10 u_timeout_tap10 u_timeout_tap9 VDD VSS sg13g2_dlygate4sd3_1
+xtimeout request timeout VDD VSS goltick_gate_delay
 .ends goltick_gate

@@ -14,11 +14,12 @@ if {[info exists ::env(GATE_BUILD)]} {
 }
 file mkdir $out
 
-# Three RTL modules are read as black boxes and mapped onto kit cells by this small
-# map. RUN needs a flop with both an asynchronous set and clear, which Yosys does not
-# infer (sg13g2_sdfbbp_1, scan enable and scan data low, Q_N unused). The request is
-# the kit's reset latch with its data high. The timeout is a row of delay cells, as
-# many as the RTL's STAGES.
+# Three RTL modules are read as black boxes. Two are mapped onto kit cells by this
+# small map. RUN needs a flop with both an asynchronous set and clear, which Yosys does
+# not infer (sg13g2_sdfbbp_1, scan enable and scan data low, Q_N unused). The request
+# is the kit's reset latch with its data high. The timeout has no map: it stays an
+# instance of goltick_gate_delay, the project's hand-written cell, which
+# scripts/gate_netlist.py writes with the cell's own pins.
 set map_text {
 module goltick_gate_srff (input clk, input d, input set_n, input clr_n, output q);
   sg13g2_sdfbbp_1 _TECHMAP_REPLACE_ (
@@ -28,19 +29,6 @@ endmodule
 
 module goltick_gate_latch (input set, input clr_n, output q);
   sg13g2_dlhrq_1 _TECHMAP_REPLACE_ (.D(1'b1), .GATE(set), .RESET_B(clr_n), .Q(q));
-endmodule
-
-module goltick_gate_delay (input a, output y);
-  parameter STAGES = 1;
-  wire [STAGES:0] tap;
-  assign tap[0] = a;
-  assign y = tap[STAGES];
-  genvar i;
-  generate
-    for (i = 0; i < STAGES; i = i + 1) begin : stage
-      sg13g2_dlygate4sd3_1 cell (.A(tap[i]), .X(tap[i + 1]));
-    end
-  endgenerate
 endmodule
 }
 set map_file [file tempfile map_path goltick_gate_map.v]
