@@ -131,8 +131,12 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - No damper reaches Q 2 on the ties' mode without a path to the sources.
      - medium
      - Row ``pdn_ties_q`` retired, as the specification forbids such a path; the mode is left to the package.
-       The clean-clone run of 76369a3 shows its cost: the undamped ties pull the bias while the clock runs
-       (bounce 32.5 ps at ss -40 C 1.08 V, bias lag up to 25 %); open, in doc/failures.md.
+       The clean-clone run of 76369a3 showed its cost: the undamped ties pulled the bias while the clock ran
+       (bounce 32.5 ps at ss -40 C 1.08 V, bias lag up to 25 %). Fix: the bias devices and the ring sit on
+       local tie nets behind 5 kohm rppd (in goltick_vtoi, goltick_mirror and goltick_ties), which follow
+       their own sources above the package resonance; no path joins a tie to a source. The schematic has no
+       n-well-to-substrate junction, so the substrate network is to confirm the effect. Attempts and figures
+       in the failure notes.
      - ``bounce_fstep``; ``bounce_2nh``; ``wake_bias_lag``; ``pdn_tie_isolation`` with the clamps in place.
    * - F11
      - An ideal twin in the same deck solves at the same time points, so its floor reads zero.
