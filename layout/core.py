@@ -19,12 +19,13 @@ def rect(cell, name, x1, y1, x2, y2):
     cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def place(cell, kind, x, y, **params):
+def place(cell, kind, x, y, mirror=False, **params):
     # the kit's pcells are made one at a time and reused for equal parameters
     key = (kind, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(kind, "SG13_dev", params)
-    cell.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(x, y)))
+    trans = pya.DTrans(pya.DTrans.M90, x, y) if mirror else pya.DTrans(x, y)
+    cell.insert(pya.DCellInstArray(pcells[key].cell_index(), trans))
 
 
 def label(cell, name, net, x, y):
@@ -55,8 +56,11 @@ def contact(cell, x, y):
 
 def gate(cell, finger, length, edge, x, y):
     """Poly from a finger's end at edge out to a contact at (x, y), with a jog."""
-    rect(cell, "poly", finger, edge, finger + length, y - 0.16 if y > edge else y + 0.16)
-    rect(cell, "poly", min(finger, x - 0.16), y - 0.16, max(finger + length, x + 0.16), y + 0.16)
+    # thin where no notch is left: poly over the field is the dearest wire a node has
+    gap = max(finger - x - 0.16, x - 0.16 - finger - length)
+    half = 0.08 if gap > 0.3 else 0.16
+    rect(cell, "poly", finger, edge, finger + length, y)
+    rect(cell, "poly", min(finger, x - 0.16), y - half, max(finger + length, x + 0.16), y + half)
     contact(cell, x, y)
 
 
@@ -82,140 +86,179 @@ def ring_of_taps(cell, x1, y1, x2, y2, width):
     rect(cell, "m1", x2 - middle - 0.1, y1 + 0.1, x2 - middle + 0.1, y2 - 0.1)
 
 
+# inverter widths as in the ring's schematic (wpi, wni; l = 0.17 um)
+WPI, WNI = 3.42, 1.71
 # ring rows, bottom to top
-PITCH = 7.0
-SIDE = 3.8
+PITCH = 5.0
 Y_VSS = (1.0, 1.6)
 Y_NBIAS, Y_PD = 2.15, 2.95
-Y_NSTARVE = 3.8
-Y_VN = (7.05, 7.35)
-Y_NDEV = 7.6
-Y_NROW = 9.4
-Y_TRACK = [9.65 + 0.75 * index for index in range(6)]
-Y_PROW = 13.7
-Y_PDEV = 14.3
-Y_VP = (16.95, 17.25)
-Y_PSTARVE = 17.5
-Y_PBIAS, Y_PDB = 23.88, 24.65
-Y_VDD = (25.2, 26.0)
-Y_NTAP = 26.5
-Y_NWELL = 12.5
-ORDER = [1, 5, 2, 4, 3]
-# neighbouring tracks are the pairs that overlap least
-TRACK = {"S4": 0, "S2": 1, "S5": 2, "S3": 3, "S1": 4, "CLK": 5, "GN": 0}
+# the nmos side hangs below the ties' top row, the pmos side stands on it
+Y_TIE = 10.3
+Y_NROW = Y_TIE - 0.75
+Y_NDEV = Y_NROW - 0.6 - WNI
+Y_VN = (Y_NDEV - 0.55, Y_NDEV - 0.25)
+Y_NSTARVE = Y_VN[0] - 3.25
+Y_NWELL = Y_TIE + 0.25
+Y_PROW = Y_NROW + 1.05
+Y_PDEV = Y_PROW + 0.6
+Y_VP = (Y_PDEV + WPI + 0.25, Y_PDEV + WPI + 0.55)
+Y_PSTARVE = Y_PDEV + WPI + 0.8
+Y_PBIAS, Y_PDB = Y_PSTARVE + 6.38, Y_PSTARVE + 7.15
+Y_VDD = (Y_PSTARVE + 7.7, Y_PSTARVE + 8.5)
+Y_NTAP = Y_PSTARVE + 9.0
+# stages by position; every other one mirrored, so that the hops each way share one lane
+ORDER = [3, 4, 2, 5, 1]
+AXIS = 2.86
+# node tracks on metal3, just outside the contact rows: rightward hops below, leftward ones above
+Y_LANE = {"right": Y_NROW - 0.65, "left": Y_PROW + 0.65}
+LANE = {f"S{stage}": "right" if ORDER.index(stage % 5 + 1) > ORDER.index(stage) else "left" for stage in ORDER}
+LANE.update(CLK="left", GN="left")
 
 
-def ring_stage(cell, stage, x):
+class Frame:
+    """A stage's own coordinates; a mirrored stage is flipped about the middle of its slot."""
+
+    def __init__(self, cell, x, mirror):
+        self.cell, self.x, self.mirror = cell, x, mirror
+
+    def X(self, dx):
+        return self.x + (AXIS - dx if self.mirror else dx)
+
+    def rect(self, name, dx1, y1, dx2, y2):
+        rect(self.cell, name, self.X(dx1), y1, self.X(dx2), y2)
+
+    def place(self, kind, dx, y, **params):
+        place(self.cell, kind, self.X(dx), y, mirror=self.mirror, **params)
+
+    def gate(self, finger, length, edge, dx, y):
+        gate(self.cell, min(self.X(finger), self.X(finger + length)), length, edge, self.X(dx), y)
+
+    def contact(self, dx, y):
+        contact(self.cell, self.X(dx), y)
+
+    def via1(self, dx, y):
+        via1(self.cell, self.X(dx), y)
+
+    def stripe(self, dx, y1, y2):
+        stripe(self.cell, self.X(dx), y1, y2)
+
+    def column(self, dx, net):
+        """A node's metal2 from the nmos contacts to the pmos ones, out to its lane."""
+        lane = Y_LANE[LANE[net]]
+        vertical(self.cell, self.X(dx), min(Y_NROW, lane), max(Y_PROW, lane))
+        via2(self.cell, self.X(dx), lane)
+
+
+def ring_stage(cell, stage, x, mirror):
+    s = Frame(cell, x, mirror)
     node, previous = f"S{stage}", f"S{5 if stage == 1 else stage - 1}"
-    ends = {}
+    ends = {node: s.X(1.5), previous: s.X(0.45)}
 
     # pmos starver, drain in the middle
-    place(cell, "pmos", x, Y_PSTARVE, w="12u", l="1u", ng="2")
+    s.place("pmos", 0, Y_PSTARVE, w="12u", l="1u", ng="2")
     top = Y_PSTARVE + 6.0
-    rect(cell, "poly", x + 0.34, top + 0.18, x + 2.72, top + 0.58)
-    contact(cell, x + 1.53, Y_PBIAS)
-    via1(cell, x + 1.53, Y_PBIAS)
-    stripe(cell, x + 0.15, top, Y_VDD[0] + 0.1)
-    stripe(cell, x + 2.91, top, Y_VDD[0] + 0.1)
+    s.rect("poly", 0.34, top + 0.18, 2.72, top + 0.58)
+    s.contact(1.53, Y_PBIAS)
+    s.via1(1.53, Y_PBIAS)
+    s.stripe(0.15, top, Y_VDD[0] + 0.1)
+    s.stripe(2.91, top, Y_VDD[0] + 0.1)
 
-    # pmos pair on VP: input and twin (RUN in stage 1)
-    place(cell, "pmos", x + 0.8, Y_PDEV, w="4.8u", l="0.17u", ng="2")
-    rect(cell, "m1", x + 0.87, Y_VP[0], x + 2.13, Y_VP[1])
-    stripe(cell, x + 1.53, Y_VP[0], Y_PSTARVE + 0.1)
-    stripe(cell, x + 0.95, Y_PDEV + 2.3, Y_VP[1])
-    stripe(cell, x + 2.05, Y_PDEV + 2.3, Y_VP[1])
-    gate(cell, x + 1.14, 0.17, Y_PDEV, x + 0.45, Y_PROW)
-    via1(cell, x + 0.45, Y_PROW)
-    stripe(cell, x + 1.5, Y_PROW, Y_PDEV + 0.1)
-    via1(cell, x + 1.5, Y_PROW)
+    # pmos pair on VP: input left, twin (RUN in stage 1) right, the node between
+    s.place("pmos", 0.8, Y_PDEV, w=f"{2 * WPI:.2f}u", l="0.17u", ng="2")
+    s.rect("m1", 0.87, Y_VP[0], 2.13, Y_VP[1])
+    s.stripe(1.53, Y_VP[0], Y_PSTARVE + 0.1)
+    s.stripe(0.95, Y_PDEV + WPI - 0.1, Y_VP[1])
+    s.stripe(2.05, Y_PDEV + WPI - 0.1, Y_VP[1])
+    s.gate(1.14, 0.17, Y_PDEV, 0.45, Y_PROW)
+    s.via1(0.45, Y_PROW)
+    s.stripe(1.5, Y_PROW, Y_PDEV + 0.1)
+    s.via1(1.5, Y_PROW)
     if stage == 1:
-        gate(cell, x + 1.69, 0.17, Y_PDEV, x + 3.2, Y_PROW)
-        via1(cell, x + 3.2, Y_PROW)
+        s.gate(1.69, 0.17, Y_PDEV, 2.6, Y_PROW)
+        s.via1(2.6, Y_PROW)
     else:
-        gate(cell, x + 1.69, 0.17, Y_PDEV, x + 2.91, Y_PROW)
-        stripe(cell, x + 2.91, Y_PROW, Y_PSTARVE + 0.1)
+        s.gate(1.69, 0.17, Y_PDEV, 2.55, Y_PROW)
+        s.stripe(2.55, Y_PROW, Y_PSTARVE + 0.3)
+        s.rect("m1", 2.47, Y_PSTARVE, 2.99, Y_PSTARVE + 0.3)
 
     # nmos starver, drain on the right
-    place(cell, "nmos", x, Y_NSTARVE, w="3u", l="1u", ng="1")
-    rect(cell, "poly", x + 0.34, Y_NSTARVE - 0.58, x + 1.69, Y_NSTARVE - 0.18)
-    contact(cell, x + 1.53, Y_NSTARVE - 0.38)
-    rect(cell, "m1", x + 1.43, Y_NBIAS, x + 1.63, Y_NSTARVE - 0.38)
-    via1(cell, x + 1.53, Y_NBIAS)
-    stripe(cell, x + 0.15, Y_VSS[0] + 0.1, Y_NSTARVE + 0.1)
+    s.place("nmos", 0, Y_NSTARVE, w="3u", l="1u", ng="1")
+    s.rect("poly", 0.34, Y_NSTARVE - 0.58, 1.69, Y_NSTARVE - 0.18)
+    s.contact(1.53, Y_NSTARVE - 0.38)
+    s.rect("m1", 1.43, Y_NBIAS, 1.63, Y_NSTARVE - 0.38)
+    s.via1(1.53, Y_NBIAS)
+    s.stripe(0.15, Y_VSS[0] + 0.1, Y_NSTARVE + 0.1)
+    s.stripe(1.53, Y_NSTARVE + 2.9, Y_VN[1])
 
-    # nmos input, a series pair with RUN in stage 1
+    # nmos input; in stage 1 a stack: the node, the input, the middle, RUN, VN
     if stage == 1:
-        place(cell, "nmos", x + 1.35, Y_NDEV, w="2.4u", l="0.17u", ng="2")
-        rect(cell, "m1", x + 1.45, Y_VN[0], x + 2.68, Y_VN[1])
-        stripe(cell, x + 2.6, Y_VN[0], Y_NDEV + 0.1)
-        gate(cell, x + 1.69, 0.17, Y_NDEV + 1.2, x + 0.45, Y_NROW)
-        gate(cell, x + 2.24, 0.17, Y_NDEV, x + 3.2, Y_NDEV - 0.45)
-        via1(cell, x + 3.2, Y_NDEV - 0.45)
-        vertical(cell, x + 3.2, Y_NDEV - 0.45, Y_PROW)
-        ends["RUN"] = (x + 3.2, Y_NDEV - 0.45)
+        s.place("nmos", 0.8, Y_NDEV, w=f"{2 * WNI:.2f}u", l="0.17u", ng="2")
+        s.stripe(0.95, Y_NDEV + WNI - 0.1, Y_NROW)
+        s.rect("m1", 0.87, Y_NROW - 0.15, 1.58, Y_NROW + 0.15)
+        s.rect("m1", 1.45, Y_VN[0], 2.13, Y_VN[1])
+        s.stripe(2.05, Y_VN[0], Y_NDEV + 0.1)
+        s.gate(1.69, 0.17, Y_NDEV, 2.6, Y_NDEV - 0.45)
+        s.via1(2.6, Y_NDEV - 0.45)
+        vertical(cell, s.X(2.6), Y_NDEV - 0.45, Y_PROW)
+        ends["RUN"] = (s.X(2.6), Y_NDEV + 0.4)
     else:
-        place(cell, "nmos", x + 0.8, Y_NDEV, w="1.2u", l="0.17u", ng="1")
-        rect(cell, "m1", x + 0.87, Y_VN[0], x + 1.61, Y_VN[1])
-        stripe(cell, x + 0.95, Y_VN[0], Y_NDEV + 0.1)
-        gate(cell, x + 1.14, 0.17, Y_NDEV + 1.2, x + 0.45, Y_NROW)
-    stripe(cell, x + 1.53, Y_NSTARVE + 2.9, Y_VN[1])
-    via1(cell, x + 0.45, Y_NROW)
-    stripe(cell, x + 1.5, Y_NDEV + 1.1, Y_NROW)
+        s.place("nmos", 0.8, Y_NDEV, w=f"{WNI:.2f}u", l="0.17u", ng="1")
+        s.rect("m1", 0.87, Y_VN[0], 1.61, Y_VN[1])
+        s.stripe(0.95, Y_VN[0], Y_NDEV + 0.1)
+        s.stripe(1.5, Y_NDEV + WNI - 0.1, Y_NROW)
+    s.gate(1.14, 0.17, Y_NDEV + WNI, 0.45, Y_NROW)
+    s.via1(0.45, Y_NROW)
+    s.via1(1.5, Y_NROW)
 
-    # the node on metal1 along the nmos row, out to the clamp and the tap
-    rect(cell, "m1", x + 1.4, Y_NROW - 0.15, x + SIDE + 1.6, Y_NROW + 0.15)
-    via1(cell, x + 1.5, Y_NROW)
-    vertical(cell, x + 0.45, Y_NROW, Y_PROW)
-    vertical(cell, x + 1.5, Y_NROW, Y_PROW)
-    via2(cell, x + 0.45, Y_TRACK[TRACK[previous]])
-    via2(cell, x + 1.5, Y_TRACK[TRACK[node]])
-    ends[previous] = x + 0.45
-    ends[node] = x + 1.5
+    # tap, or dummy tap, on the input node: gates on the input's contacts, sources into the starvers' strips
+    s.place("pmos", -0.9, Y_PDEV, w="1.2u", l="0.13u", ng="1")
+    s.gate(-0.56, 0.13, Y_PDEV, 0.45, Y_PROW)
+    s.stripe(-0.75, Y_PROW, Y_PDEV + 0.1)
+    s.via1(-0.75, Y_PROW)
+    s.stripe(-0.24, Y_PDEV + 1.1, Y_PSTARVE + 0.3)
+    s.rect("m1", -0.32, Y_PSTARVE, 0.23, Y_PSTARVE + 0.3)
+    s.place("nmos", -0.9, Y_NDEV, w="0.6u", l="0.13u", ng="1")
+    s.gate(-0.56, 0.13, Y_NDEV + 0.6, 0.45, Y_NROW)
+    s.stripe(-0.75, Y_NDEV + 0.5, Y_NROW)
+    s.via1(-0.75, Y_NROW)
+    s.stripe(-0.24, Y_NSTARVE + 2.7, Y_NDEV + 0.1)
+    s.rect("m1", -0.32, Y_NSTARVE + 2.7, 0.23, Y_NSTARVE + 3.0)
+    if stage == 1:
+        s.column(-0.75, "CLK")
+        ends["CLK"] = s.X(-0.75)
+    else:
+        vertical(cell, s.X(-0.75), Y_NROW, Y_PROW)
 
-    # pd clamp: pmos to VDD on odd stages, nmos to VSS on even ones
-    clamp = x + SIDE
+    # pd clamp on the node: pmos to VDD on odd stages, nmos to VSS on even ones; the drain meets the node at NROW
+    clamp = 2.8
     if stage % 2:
-        place(cell, "pmos", clamp, Y_PDEV, w="0.3u", l="0.13u", ng="1")
-        stripe(cell, clamp + 0.15, Y_PDEV + 0.2, Y_VDD[0] + 0.1)
-        gate(cell, clamp + 0.34, 0.13, Y_PDEV + 0.3, clamp + 0.66, Y_PDEV + 0.9)
-        rect(cell, "m1", clamp + 0.56, Y_PDEV + 0.9, clamp + 0.76, Y_PDB)
-        via1(cell, clamp + 0.66, Y_PDB)
-        stripe(cell, clamp + 0.66, Y_PROW, Y_PDEV + 0.1)
-        via1(cell, clamp + 0.66, Y_PROW)
-        vertical(cell, clamp + 0.66, Y_NROW, Y_PROW)
-        via1(cell, clamp + 0.66, Y_NROW)
+        s.place("pmos", clamp, Y_PDEV, w="0.3u", l="0.13u", ng="1")
+        s.stripe(clamp + 0.15, Y_PDEV + 0.2, Y_PSTARVE + 0.3)
+        s.gate(clamp + 0.34, 0.13, Y_PDEV + 0.3, 3.6, Y_PDEV + 0.9)
+        s.rect("m1", 3.5, Y_PDEV + 0.9, 3.7, Y_PDB)
+        s.via1(3.6, Y_PDB)
+        s.stripe(clamp + 0.66, Y_PROW, Y_PDEV + 0.1)
+        s.via1(clamp + 0.66, Y_PROW)
+        vertical(cell, s.X(clamp + 0.66), Y_NROW, Y_PROW)
+        s.via1(clamp + 0.66, Y_NROW)
+        s.rect("m1", 1.4, Y_NROW - 0.15, clamp + 0.76, Y_NROW + 0.15)
     else:
-        place(cell, "nmos", clamp, Y_NDEV, w="0.3u", l="0.13u", ng="1")
-        stripe(cell, clamp + 0.15, Y_VSS[0] + 0.1, Y_NDEV + 0.1)
-        gate(cell, clamp + 0.34, 0.13, Y_NDEV, clamp + 0.66, Y_NDEV - 0.6)
-        rect(cell, "m1", clamp + 0.56, Y_PD, clamp + 0.76, Y_NDEV - 0.6)
-        via1(cell, clamp + 0.66, Y_PD)
-        stripe(cell, clamp + 0.66, Y_NDEV + 0.2, Y_NROW)
+        s.place("nmos", clamp, Y_NDEV, w="0.3u", l="0.13u", ng="1")
+        s.stripe(clamp + 0.66, Y_VSS[0] + 0.1, Y_NDEV + 0.1)
+        s.gate(clamp + 0.34, 0.13, Y_NDEV, 2.6, Y_NDEV - 0.6)
+        s.rect("m1", 2.5, Y_PD, 2.7, Y_NDEV - 0.6)
+        s.via1(2.6, Y_PD)
+        s.stripe(clamp + 0.15, Y_NDEV + 0.2, Y_NROW)
+        s.rect("m1", 1.4, Y_NROW - 0.15, clamp + 0.23, Y_NROW + 0.15)
 
-    # tap, or dummy tap, on the node
-    tap = x + SIDE + 1.3
-    place(cell, "pmos", tap, Y_PDEV, w="1.2u", l="0.13u", ng="1")
-    stripe(cell, tap + 0.15, Y_PDEV + 1.1, Y_VDD[0] + 0.1)
-    gate(cell, tap + 0.34, 0.13, Y_PDEV, tap + 0.15, Y_PROW)
-    via1(cell, tap + 0.15, Y_PROW)
-    stripe(cell, tap + 0.66, Y_PROW, Y_PDEV + 0.1)
-    via1(cell, tap + 0.66, Y_PROW)
-    place(cell, "nmos", tap, Y_NDEV, w="0.6u", l="0.13u", ng="1")
-    stripe(cell, tap + 0.15, Y_VSS[0] + 0.1, Y_NDEV + 0.1)
-    gate(cell, tap + 0.34, 0.13, Y_NDEV + 0.6, tap + 0.15, Y_NROW)
-    via1(cell, tap + 0.15, Y_NROW)
-    stripe(cell, tap + 0.66, Y_NDEV + 0.5, Y_NROW)
-    via1(cell, tap + 0.66, Y_NROW)
-    vertical(cell, tap + 0.15, Y_NROW, Y_PROW)
-    vertical(cell, tap + 0.66, Y_NROW, Y_PROW)
-    if stage == 5:
-        via2(cell, tap + 0.66, Y_TRACK[TRACK["CLK"]])
-        ends["CLK"] = tap + 0.66
+    s.column(1.5, node)
+    s.column(0.45, previous)
     return ends
 
 
 def ring_logic(cell, x):
     ends = {}
+    middle = (Y_NROW + Y_PROW) / 2
 
     # pd_b
     place(cell, "pmos", x, Y_PDEV, w="0.3u", l="0.13u", ng="1")
@@ -254,10 +297,11 @@ def ring_logic(cell, x):
     gate(cell, stack + 0.85, 0.13, Y_NDEV + 0.6, x + 3.97, Y_NROW)
     via1(cell, x + 1.45, Y_NROW)
     via1(cell, x + 3.97, Y_NROW)
-    for column in (x + 1.45, x + 2.46, x + 3.97):
-        vertical(cell, column, Y_NROW, Y_PROW)
-    via2(cell, x + 1.45, Y_TRACK[TRACK["CLK"]])
-    via2(cell, x + 2.46, Y_TRACK[TRACK["GN"]])
+    vertical(cell, x + 3.97, Y_NROW, Y_PROW)
+    for column, net in ((x + 1.45, "CLK"), (x + 2.46, "GN")):
+        lane = Y_LANE[LANE[net]]
+        vertical(cell, column, min(Y_NROW, lane), max(Y_PROW, lane))
+        via2(cell, column, lane)
     ends["CLK"] = x + 1.45
 
     # output inverter
@@ -274,42 +318,50 @@ def ring_logic(cell, x):
     via1(cell, out + 0.66, Y_NROW)
     gate(cell, out + 0.34, 0.13, Y_NDEV + 0.6, out + 0.15, Y_NROW)
     via1(cell, out + 0.15, Y_NROW)
-    for column in (out + 0.15, out + 0.66):
-        vertical(cell, column, Y_NROW, Y_PROW)
-    via2(cell, out + 0.15, Y_TRACK[TRACK["GN"]])
-    rect(cell, "m3", x + 2.31, Y_TRACK[0] - 0.1, out + 0.3, Y_TRACK[0] + 0.1)
-    ends["CLK_EN"] = (x + 3.97, Y_PROW)
-    ends["GCLK"] = (out + 0.66, Y_PROW)
+    vertical(cell, out + 0.66, Y_NROW, Y_PROW)
+    lane = Y_LANE[LANE["GN"]]
+    vertical(cell, out + 0.15, min(Y_NROW, lane), max(Y_PROW, lane))
+    via2(cell, out + 0.15, lane)
+    rect(cell, "m3", x + 2.31, lane - 0.1, out + 0.3, lane + 0.1)
+    ends["CLK_EN"] = (x + 3.97, middle)
+    ends["GCLK"] = (out + 0.66, middle)
     ends["PD"] = (x - 0.35, Y_PD)
     return ends
 
 
 def draw_ring():
     cell = layout.create_cell("goltick_ring")
-    logic = len(ORDER) * PITCH
-    left, right = -1.3, logic + 7.0
+    logic = (len(ORDER) - 1) * PITCH + 4.6
+    left, right = -1.5, logic + 7.0
 
     ends = {}
     for position, stage in enumerate(ORDER):
-        for net, value in ring_stage(cell, stage, position * PITCH).items():
+        for net, value in ring_stage(cell, stage, position * PITCH, position % 2 == 0).items():
             ends.setdefault(net, []).append(value)
     for net, value in ring_logic(cell, logic).items():
         ends.setdefault(net, []).append(value)
 
-    # node tracks on metal3, each as long as the longest
-    spans = {net: (min(ends[net]), max(ends[net])) for net in ("S1", "S2", "S3", "S4", "S5")}
-    length = max(high - low for low, high in spans.values()) + 0.3
+    # node tracks, each as long as the longest: a short hop runs on past its outer end
+    nodes = ("S1", "S2", "S3", "S4", "S5")
+    spans = {net: (min(ends[net]) - 0.15, max(ends[net]) + 0.15) for net in nodes}
+    length = max(high - low for low, high in spans.values())
+    tracks = {}
     for net, (low, high) in spans.items():
-        start = low - 0.15 if low + length < logic - 0.5 else high + 0.15 - length
-        y = Y_TRACK[TRACK[net]]
-        rect(cell, "m3", start, y - 0.1, start + length, y + 0.1)
-    low, high = min(ends["CLK"]), max(ends["CLK"])
-    y = Y_TRACK[TRACK["CLK"]]
-    rect(cell, "m3", low - 0.15, y - 0.1, high + 0.15, y + 0.1)
+        lane = [spans[other] for other in nodes if LANE[other] == LANE[net]]
+        if low == min(start for start, _ in lane):
+            tracks[net] = (high - length, high)
+        else:
+            tracks[net] = (low, low + length)
+    tracks["CLK"] = (min(ends["CLK"]) - 0.15, max(ends["CLK"]) + 0.15)
+    for net, (low, high) in tracks.items():
+        for other, (start, end) in tracks.items():
+            assert other == net or LANE[other] != LANE[net] or start > high + 0.3 or end < low - 0.3, (net, other)
+        y = Y_LANE[LANE[net]]
+        rect(cell, "m3", low, y - 0.1, high, y + 0.1)
 
     # bias and pd lines on metal2, rails on metal1
     for y in (Y_PBIAS, Y_PDB, Y_NBIAS, Y_PD):
-        rect(cell, "m2", 0.0, y - 0.15, logic + 6.0, y + 0.15)
+        rect(cell, "m2", left + 0.3, y - 0.15, logic + 6.0, y + 0.15)
     rect(cell, "m1", left, Y_VDD[0], right, Y_VDD[1])
     rect(cell, "m1", -0.6, Y_VSS[0], right - 0.7, Y_VSS[1])
 
@@ -319,16 +371,16 @@ def draw_ring():
     rect(cell, "psd", left + 0.3, Y_PDEV - 0.3, right - 0.3, Y_PSTARVE + 6.3)
     ring_of_taps(cell, left, 0.0 - 0.0, right, 10.3, 0.5)
 
-    label(cell, "m2", "PBIAS", 0.1, Y_PBIAS)
-    label(cell, "m2", "NBIAS", 0.1, Y_NBIAS)
-    label(cell, "m2", "PD", 0.1, Y_PD)
+    label(cell, "m2", "PBIAS", left + 0.5, Y_PBIAS)
+    label(cell, "m2", "NBIAS", left + 0.5, Y_NBIAS)
+    label(cell, "m2", "PD", left + 0.5, Y_PD)
     run = ends["RUN"][0]
-    label(cell, "m2", "RUN", run[0], run[1] + 1.0)
-    label(cell, "m2", "CLK_EN", ends["CLK_EN"][0][0], ends["CLK_EN"][0][1] - 1.0)
-    label(cell, "m2", "GCLK", ends["GCLK"][0][0], ends["GCLK"][0][1] - 1.0)
-    label(cell, "m3", "CLK", low + 1.0, Y_TRACK[TRACK["CLK"]])
+    label(cell, "m2", "RUN", run[0], run[1])
+    label(cell, "m2", "CLK_EN", *ends["CLK_EN"][0])
+    label(cell, "m2", "GCLK", *ends["GCLK"][0])
+    label(cell, "m3", "CLK", tracks["CLK"][0] + 1.0, Y_LANE[LANE["CLK"]])
     label(cell, "m1", "VDD", left + 1.0, sum(Y_VDD) / 2)
-    label(cell, "m1", "VSS", 0.0, sum(Y_VSS) / 2)
+    label(cell, "m1", "VSS", left + 1.5, sum(Y_VSS) / 2)
     label(cell, "m1", "VNW", left + 1.0, Y_NTAP + 0.5)
     label(cell, "m1", "VSUB", left + 1.0, 0.25)
     return cell
@@ -370,7 +422,7 @@ B_PBUS = 11.1
 B_PBOT = 12.0
 B_VDD = (17.6, 18.4)
 B_NTAP = 19.0
-TAPER = [(1.24, 0.62, 1, 1), (3.36, 1.68, 2, 1), (9.12, 4.56, 4, 2), (24.8, 12.4, 8, 4)]
+TAPER = [(1.24, 0.62, 1, 1), (3.36, 1.68, 2, 1), (10, 5, 4, 2), (30.4, 14, 8, 4)]
 UNIT = 32.0
 
 

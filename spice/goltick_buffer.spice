@@ -9,17 +9,17 @@ xn1 N1 IN VSS VSUB sg13_lv_nmos w=0.62u l=0.13u ng=1 ad=0.21p as=0.21p pd=1.92u 
 * about 10 fF
 xp2 N2 N1 VDD VNW sg13_lv_pmos w=3.36u l=0.13u ng=2 ad=0.64p as=1.14p pd=4.1u ps=5.04u
 xn2 N2 N1 VSS VSUB sg13_lv_nmos w=1.68u l=0.13u ng=1 ad=0.57p as=0.57p pd=4.04u ps=4.04u
-* about 27 fF
-xp3 N3 N2 VDD VNW sg13_lv_pmos w=9.12u l=0.13u ng=4 ad=1.73p as=2.6p pd=11.4u ps=12.8u
-xn3 N3 N2 VSS VSUB sg13_lv_nmos w=4.56u l=0.13u ng=2 ad=0.87p as=1.55p pd=5.3u ps=6.4u
-* about 74 fF, into 200 fF: 120 uA at 500 MHz, the chain itself about 110 uA more
-xp4 OUT N3 VDD VNW sg13_lv_pmos w=24.8u l=0.13u ng=8 ad=4.71p as=5.9p pd=28.3u ps=30.5u
-xn4 OUT N3 VSS VSUB sg13_lv_nmos w=12.4u l=0.13u ng=4 ad=2.36p as=3.54p pd=14.2u ps=16.3u
+* about 30 fF
+xp3 N3 N2 VDD VNW sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.5u ps=17.1u
+xn3 N3 N2 VSS VSUB sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.4u
+* about 88 fF, into 200 fF: 120 uA at 500 MHz, the chain itself about 110 uA more
+xp4 OUT N3 VDD VNW sg13_lv_pmos w=30.4u l=0.13u ng=8 ad=5.78p as=6.92p pd=33.4u ps=41.6u
+xn4 OUT N3 VSS VSUB sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.5u ps=23.1u
 
 * wire estimates
-xw1 N1 VSS cparasitic c=1f
-xw2 N2 VSS cparasitic c=2f
-xw3 N3 VSS cparasitic c=4f
+xw1 N1 VSS cparasitic c=1.8f
+xw2 N2 VSS cparasitic c=2.8f
+xw3 N3 VSS cparasitic c=5.4f
 
 * rail decoupling, cmim units of 30u x 30u (1.36 pF)
 * one unit direct, the edge's local charge
