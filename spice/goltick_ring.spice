@@ -1,13 +1,13 @@
 * goltick_ring
-* stage load on each of S1 to S5 at tt, ringload bench at these sizes (full-swing charge) and the drawn ring:
-*   gate   15.6 fF  next inverter with its Miller share, one tap or dummy tap
-*   drain   6.9 fF  both inverter drains, the off PMOS twin, the PD clamp
-*   wire    4.3 fF  extracted, 4.0 to 4.7 fF a node: folded row at 5 um pitch, every other stage mirrored,
-*                   a 9.3 um Metal3 track in one of two lanes and two short Metal2 columns; 16 % of the node
+* stage load on each of S1 to S5 at tt, ringload bench (full-swing charge) and the planned placement:
+*   gate   12.1 fF  next inverter with its Miller share, one tap or dummy tap
+*   drain   4.9 fF  both inverter drains, the off PMOS twin, the PD clamp
+*   wire    2.0 fF  folded row at 7 um pitch with equal runs: 15 um of Metal2 at 0.073 fF/um,
+*                   8 um of Metal1 at 0.085 fF/um, 0.2 fF of vias; 11 % of the node
 .subckt goltick_ring PBIAS NBIAS RUN PD CLK_EN CLK GCLK VDD VSS VNW VSUB
 * L = 0.17 um: part of each edge is the inverter's own overdrive, so the MOS corners move the
 * period less than at 0.13 um, where it follows the next stage's threshold
-.param wpi=3.42u wni=1.71u li=0.17u cw=4.3f
+.param wpi=2.4u wni=1.2u li=0.17u cw=2f
 
 * pd_b for the pmos clamps
 xpdp PDB PD VDD VNW sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
