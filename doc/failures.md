@@ -121,8 +121,12 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 - **The gate's RTL bench polled for BIAS_OK's fall before it happened, and timed SLEEP's fall against the wrong
   edge** (31 listed misses on the first run). Fix: monitors record the PD, BIAS_OK and SLEEP edges.
 - **The timeout's 28 delay cells add 0.5 uA of power-down leakage at ff 95 C and 224 MOS to every
-  whole-circuit run.** The gate now has 552 MOS against 165 in the analog blocks, and the wake bench takes
-  1.04 s of CPU per simulated ns at tt against the first cut's 0.54 s. Open: an analog delay would be far smaller.
+  whole-circuit run.** The gate had 552 MOS against 165 in the analog blocks, and the wake bench took 1.04 s of
+  CPU per simulated ns at tt against the first cut's 0.54 s. The chain also ran 6.59 to 14.58 ns over the corners
+  and supplies, over 14 ns at ss 95 C 1.08 V. Fix: one RC delay cell, goltick_gate_delay (216 fF MIM through
+  54 kohm rppd, 9 MOS): 7.51 to 11.31 ns, 5.5 nA at ff 95 C 1.32 V (a deck of the cell with a kit buffer
+  driving it, every corner at both supplies). A weak long MOS as the timing current first gave 6.33 to 18.43 ns,
+  its current falling with temperature. The gate now has 337 MOS; pdstop at tt took 120 s of CPU against 211 s.
 
 - Yosys's read_slang refuses a flop with two asynchronous controls (RUN is set by EN with BIAS_OK and cleared by
   PD or BIAS_OK low). Fix: the flop is a small module read as a black box and mapped onto the kit's
@@ -181,5 +185,17 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   gaps at the tie ring's corners.
 - **M1.b**: the buffer's VSS rail lay 0.15 um from the tie ring. Fix: the rail moved in.
 - **Ring tracks at 0.42 um pitch coupled up to 9.5 fF a node.** Fix: tracks ordered by least overlap at 0.75 um
-  pitch: 6.2 to 6.6 fF a node. Still three times the schematic's estimate; listed as pending.
-- **The drawn buffer's edge into 200 fF is 106.9 ps at ss 95 C 1.08 V** against 100 ps. Open, listed as pending.
+  pitch: 6.2 to 6.6 fF a node, still three times the schematic's estimate. Second fix: stages at 5 um pitch,
+  every other one mirrored, so that the hops each way share one Metal3 lane: 4.0 to 4.7 fF a node (extraction of
+  the drawn ring), 0.19 to 0.50 fF between nodes.
+- **The drawn ring runs faster than its schematic at the same wire load.** ringfreq on ideal bias at tt: 582 MHz
+  extracted at the present widths, about 413 MHz on the schematic with 4.3 fF of wire. Cause: the schematic's
+  MOS take the kit's default pre_layout = 1, which adds gate-charge length and overlap that the extracted devices
+  (pre_layout = 0) do not carry (443.5 MHz with pre_layout = 0 on the schematic), and the schematic counts the
+  inverter pair's shared drain twice (464.3 MHz with both corrected). Re-centred on extraction, wpi = 3.42 um and
+  wni = 1.71 um give 477.1 MHz at tt (413.7 at ss, 458.0 at ff); that step waits for goltick.toml to take the
+  layout, listed as pending.
+- **The drawn buffer's edge into 200 fF was 106.9 ps at ss 95 C 1.08 V** against 100 ps. Fix: third stage
+  10/5 um, last stage 30.4/14 um: 93.3 ps rising and 88.7 ps falling at ss, extracted (buffer.toml).
+- **Thin poly jogs left Gat.b notches beside contact pads.** Fix: the jog is full height where a pad sits within
+  0.3 um of the finger.
