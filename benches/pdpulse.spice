@@ -89,8 +89,8 @@ alter @vpd1[dc] = vd
 alter @vpd2[dc] = vd
 alter @vpd3[dc] = vd
 alter @vpd4[dc] = vd
-* at most 2 ns a step: 10 ns stalled the solver 80 ns after the 0.2 ns pulse at tt 1.08 V
-tran 1n 12u 0 2n
+* at most 1 ns a step: 10 ns and 2 ns stalled the solver after the 0.2 ns pulse at tt
+tran 1n 12u 0 1n
 wrdata pdpulse.dat i(vmir0) i(vvti0) v(xm0.x) v(PD0) v(OK0) v(PBIAS0) v(IREF0) v(NBIAS0) v(xm0.nbr) v(xm0.t) v(xm0.swn) v(xm0.swp) v(x1.PD) v(OK1) v(PBIAS1) v(IREF1) v(NBIAS1) v(x1.xm.nbr) v(x1.xm.t) v(x1.xm.swn) v(x1.xm.swp) v(x2.PD) v(OK2) v(PBIAS2) v(IREF2) v(NBIAS2) v(x2.xm.nbr) v(x2.xm.t) v(x2.xm.swn) v(x2.xm.swp) v(x3.PD) v(OK3) v(PBIAS3) v(IREF3) v(NBIAS3) v(x3.xm.nbr) v(x3.xm.t) v(x3.xm.swn) v(x3.xm.swp) v(x4.PD) v(OK4) v(PBIAS4) v(IREF4) v(NBIAS4) v(x4.xm.nbr) v(x4.xm.t) v(x4.xm.swn) v(x4.xm.swp)
 .endc
 .end

@@ -38,8 +38,8 @@ cload CLK_OUT 0 200f
 bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - 0.25) / 0.05))
 + + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, (0.18 - v(TMR)) / 0.005)) - 0.3)
 xstep CTL goltick_steplimit
-* about 1 ns steps until the drift span; a free step there stalled the solver at the bias's restart
-bcoarse COARSE 0 v = max(0, min(1, (0.17 - v(TMR)) / 0.005)) * sin(6.283185 * 75e6 * time)
+* under 1 ns a step until the drift span; a free step there stalled the solver at the bias's start
+bcoarse COARSE 0 v = max(0, min(1, (0.17 - v(TMR)) / 0.005)) * sin(6.283185 * 150e6 * time)
 ccoarse COARSE 0 1p
 
 .save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(TMR) v(VDD) v(VSS) v(xdut.pbias) v(xdut.nbias)

@@ -4,7 +4,7 @@
 * Pins connect by name in the order of the cells' SPICE .subckt lines.
 * The cells tie their wells to VDD and VSS (the gate is the exception to the
 * tie rule). Include the kit's sg13g2_stdcell.spice and spice/goltick_gate_delay.spice beside this file.
-* 26 cells, 337 MOS: goltick_gate_delay x1 a21oi_1 x1 and2_1 x1 dfrbpq_1 x5 dlhrq_1 x1 inv_1 x6 lgcp_1 x1 nand2_1 x1 nand3_1 x1 o21ai_1 x1 or2_1 x2 sdfbbp_1 x1 tiehi x1 tielo x1 xnor2_1 x1 xor2_1 x1
+* 26 cells, 338 MOS: goltick_gate_delay x1 a21oi_1 x1 and2_1 x1 dfrbpq_1 x5 dlhrq_1 x1 inv_1 x6 lgcp_1 x1 nand2_1 x1 nand3_1 x1 o21ai_1 x1 or2_1 x2 sdfbbp_1 x1 tiehi x1 tielo x1 xnor2_1 x1 xor2_1 x1
 
 .subckt goltick_gate CLK EN PD BIAS_OK RUN CLK_EN SLEEP VDD VSS
 xinv_1 n10 count0 VDD VSS sg13g2_inv_1

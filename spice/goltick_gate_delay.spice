@@ -8,6 +8,8 @@ xc RAMP VSS cap_cmim w=12u l=12u
 xr RAMP FOOT VSS rppd w=0.5u l=104u
 * switch, a few percent of the resistor
 xsw FOOT A VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* holds FOOT at VDD while A is low, so no node floats; weak and long for little leakage with A high
+xfp FOOT A VDD VDD sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * refill once A falls, well inside the fall budget; l=0.2u for less off leakage
 xreset RAMP A VDD VDD sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
