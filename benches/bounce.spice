@@ -34,8 +34,8 @@ clb BOUT 0 200f
 
 .save v(AOUT) v(BOUT) v(xa.clk) v(xb.clk) v(AVDD) v(AVSS) v(AEN) v(xa.pbias) v(xa.nbias) v(xa.iref)
 + v(xa.xmirror.nbr) v(xb.pbias) v(xb.nbias) v(xb.iref) v(xb.xmirror.nbr)
-* KLU: with the default solver the operating point failed at several corners and mismatch samples
-.options klu
+* KLU and 500 Newton steps before gmin stepping: with less the operating point failed at some corners
+.options klu itl1=500 itl6=500
 .tran 20p 145n
 .control
 set num_threads=1

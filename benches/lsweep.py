@@ -70,6 +70,7 @@ clt TOUT 0 200f
 .ic v(xi.bias_ok)=0 v(xj.bias_ok)=0 v(xs.bias_ok)=0 v(xt.bias_ok)=0
 .save v(IOUT) v(JOUT) v(SOUT) v(TOUT) v(xi.clk) v(xj.clk) v(xs.clk) v(xt.clk) v(IEN) v(JEN)
 * the window ends 46 periods after EN: 100 ns at tt
+.options klu itl1=500 itl6=500
 .tran 20p 112n
 .control
 set num_threads=1

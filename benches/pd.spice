@@ -21,8 +21,8 @@ cload CLK_OUT 0 200f
 .ic v(xdut.bias_ok)=0
 * means over 0.55 to 1.05 us (EN low) and 1.55 to 2.05 us (EN high); idd_ua is the larger
 .save i(vvdd) i(vvnw) v(CLK_OUT)
-* KLU: with the default solver the operating point failed at several corners and mismatch samples
-.options klu
+* KLU and 500 Newton steps before gmin stepping: with less the operating point failed at some corners
+.options klu itl1=500 itl6=500
 .tran 1n 2.05u
 .control
 set num_threads=1

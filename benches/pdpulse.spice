@@ -3,7 +3,7 @@
 * the trapezoidal rule stopped with "timestep too small" as the bias started at ss -40 C, gear alone
 * at a bypass opening at ff 95 C 1.32 V; with five copies the default solver found no operating
 * point at ss -40 C (gmin and source stepping failed)
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu itl1=500 itl6=500
 vvdd VDD 0 {vdd}
 vref VREFB 0 0.2
 

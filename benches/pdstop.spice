@@ -63,8 +63,8 @@ cl4 OUT4 0 200f
 .ic v(x1.bias_ok)=0 v(x2.bias_ok)=0 v(x3.bias_ok)=0 v(x4.bias_ok)=0
 
 .save v(EN1) v(OUT1) v(x1.clk) v(PD1) v(x1.bias_ok) v(x1.sleep) v(OUT2) v(x2.clk) v(PD2) v(x2.bias_ok) v(x2.sleep) v(OUT3) v(x3.clk) v(PD3) v(x3.bias_ok) v(x3.sleep) v(OUT4) v(x4.clk) v(PD4) v(x4.bias_ok) v(x4.sleep)
-* KLU: with the default solver the operating point failed at several corners and mismatch samples
-.options klu
+* KLU and 500 Newton steps before gmin stepping: with less the operating point failed at some corners
+.options klu itl1=500 itl6=500
 .tran 20p 45n
 .control
 set num_threads=1

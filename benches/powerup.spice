@@ -61,7 +61,7 @@ xstep CTL goltick_steplimit
 
 .save v(TMR) v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(VDD) v(SET) v(xdut.xgate.xcount0.net5) v(xdut.xgate.xcount1.net5) v(xdut.xgate.xcount2.net5) v(xdut.xgate.xdone.net5) v(xdut.xgate.xclk_en.net5) v(xdut.xgate.xrequest.qint) v(xdut.xgate.xrun.pre_q)
 * gear and KLU: with the trapezoidal rule, with gear alone or with KLU alone, the run stalled at BIAS_OK's edge
-.options method=gear klu
+.options method=gear klu itl1=500 itl6=500
 .tran 1n 20u
 .control
 set num_threads=1

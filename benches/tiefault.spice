@@ -37,9 +37,9 @@ clb BOUT 0 200f
 
 .ic v(xa.bias_ok)=0 v(xb.bias_ok)=0
 .save v(AEN) v(AOUT) v(BOUT) v(AVDD) v(AVSS) v(AVNW) v(AVSUB) v(BVDD2) v(BVSS) v(BVNW2) v(BVSUB)
-* KLU and 1 Tohm from every node to ground let the operating point converge with a tie pin open; the shunt
+* KLU, 500 Newton steps and 1 Tohm from every node to ground, for the operating point with a tie pin open; the shunt
 * carries about 1 pA, against the nA that the junctions and clamps leak
-.options rshunt=1e12 klu
+.options rshunt=1e12 klu itl1=500 itl6=500
 .tran 20p 100n
 .control
 set num_threads=1

@@ -30,8 +30,8 @@ cload CLK_OUT 0 200f
 
 .save v(CLK_OUT) v(xdut.clk) v(EN) v(xdut.bias_ok) i(vvdd) i(vvnw) v(VDD) v(VSS) v(xdut.pbias) v(xdut.nbias)
 + v(xdut.iref) v(xdut.xmirror.nbr)
-* KLU: with the default solver the operating point failed at several corners and mismatch samples
-.options klu
+* KLU and 500 Newton steps before gmin stepping: with less the operating point failed at some corners
+.options klu itl1=500 itl6=500
 .tran 20p {tstop}
 .control
 set num_threads=1
