@@ -5,7 +5,8 @@
 * the ties ring at their package resonance while the buffer switches; behind 5 kohm the bias devices'
 * bodies follow their own sources through their junctions, so nothing rectifies the ringing into the bias.
 * the logic stays on the pins: with its latches on a local tie the solver found no operating point.
-xrtn VNW VNWL VSUBL rppd w=2u l=38u
+* each part over its own tie: a body held at the far tie pinched the part in the solver
+xrtn VNW VNWL VNWL rppd w=2u l=38u
 xrts VSUB VSUBL VSUBL rppd w=2u l=38u
 
 * pd_b
