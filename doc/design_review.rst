@@ -125,7 +125,9 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
    * - F9
      - The plan's CPU budget did not add up to its cuts.
      - medium
-     - A budget table of runs and minutes, capped at 180 CPU-minutes.
+     - A budget table of runs and minutes, capped at 180 CPU-minutes; the gate's 28 delay cells replaced by one
+       RC delay cell, and startup's and lsweep's spans cut. The clean-clone run of 16acbe8 took 202 CPU-minutes
+       and 32 minutes on 8 cores: still over, pending.
      - ``/usr/bin/time`` of ``make test``, in the README.
    * - F10
      - No damper reaches Q 2 on the ties' mode without a path to the sources.

@@ -102,7 +102,24 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   ss -40 C 1.08 V, the wake's first mismatch sample). Fix: KLU in wake, bounce, pd, pdstop and tiefault.
   tiefault at ss -40 C with KLU and a 1 Tohm shunt, and pdpulse at tt 1.08 V with the shunt, still failed.
 - **powerup stalled at tt 0.79 us into the supply ramp** with gear and KLU ('timestep too small' at xpvdd.mid),
-  also with a 1 Tohm shunt; it ran at the other four corners. Open.
+  also with a 1 Tohm shunt; it ran at the other four corners. It ran through at tt once the bias blocks had
+  their local ties (ss -40 C then stalled at 0.78 us in the clean-clone run of e23213c).
+- **The operating point stayed fragile after KLU.** The clean-clone run of e23213c found none for wake and
+  bounce at ff -40 C 1.08 V, all five tiefault runs and lsweep; copies converged or failed with small changes
+  of the solver's options. The logs named two causes: the gate delay's resistor end FOOT floated while A was
+  low (singular matrix at its rppd's inner node), and the n-well tie parts, with their bodies on the local
+  substrate, pinched in the solver's wild steps (singular matrix at their inner nodes, then NaN). Fix: a weak
+  PMOS holds FOOT at VDD while A is low; each n-well tie part lies over its own local well; 500 Newton and
+  500 source steps before the operating point gives up, and KLU in lsweep too. Copies of the failing wake,
+  bounce and lsweep decks then converged; tiefault's, with a tie pin open, still did not. Open: the
+  clean-clone run of 16acbe8 still found no operating point in a few runs, whose logs name the inner nodes of
+  other rppd parts (the gate delay's, the V-to-I's nulling resistor, the mirror's R_S) and a kit flop's PMOS;
+  a copy with the gate delay's part over its own well (body on FOOT) converged for one of three such decks.
+- **pdpulse stalled after its 0.2 ns PD pulse** ('timestep too small' at the pulse's PD node, 80 ns after it, at
+  tt 1.08 V with at most 10 ns a step; at tt 1.32 V near BIAS_OK's rise with 2 ns). Fix: at most 1 ns a step.
+- **startup stalled at the bias's start at ff -40 C** ('timestep too small' at xpvdd.mid, 91 ns) once its
+  parked spans could take 20 ns steps. Fix: a 150 MHz sine on a capacitor holds the step under 1 ns until the
+  drift span, where it may grow to 20 ns.
 - **A period floor read as the largest deviation from the window's mean counted the bias's own drift.** The
   startup run at ff_hot read 0.345 %, over a tenth of its row, while the bypass still opened. Fix: the floor is
   the largest change from one period to the next.
@@ -188,13 +205,14 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   pitch: 6.2 to 6.6 fF a node, still three times the schematic's estimate. Second fix: stages at 5 um pitch,
   every other one mirrored, so that the hops each way share one Metal3 lane: 4.0 to 4.7 fF a node (extraction of
   the drawn ring), 0.19 to 0.50 fF between nodes.
-- **The drawn ring runs faster than its schematic at the same wire load.** ringfreq on ideal bias at tt: 582 MHz
-  extracted at the present widths, about 413 MHz on the schematic with 4.3 fF of wire. Cause: the schematic's
-  MOS take the kit's default pre_layout = 1, which adds gate-charge length and overlap that the extracted devices
-  (pre_layout = 0) do not carry (443.5 MHz with pre_layout = 0 on the schematic), and the schematic counts the
-  inverter pair's shared drain twice (464.3 MHz with both corrected). Re-centred on extraction, wpi = 3.42 um and
-  wni = 1.71 um give 477.1 MHz at tt (413.7 at ss, 458.0 at ff); that step waits for goltick.toml to take the
-  layout, listed as pending.
+- **The drawn ring runs faster than its schematic at the same wire load.** ringfreq on ideal bias at tt, with
+  wpi = 3.42 um and wni = 1.71 um: 477.1 MHz extracted, 339.3 MHz on the schematic with 4.3 fF of wire (a copy of
+  the ringfreq deck). Cause: the schematic's MOS take the kit's default pre_layout = 1, which adds gate-charge
+  length and overlap that the extracted devices (pre_layout = 0) do not carry (443.5 MHz with pre_layout = 0 on
+  the schematic), and the schematic counts the inverter pair's shared drain twice (464.3 MHz with both
+  corrected). Those widths centre the extracted ring (413.7 MHz at ss, 458.0 at ff); at the schematic's present
+  widths the drawn ring runs at 582 MHz at tt (ring.toml). The step waits for goltick.toml to take the layout,
+  listed as pending.
 - **The drawn buffer's edge into 200 fF was 106.9 ps at ss 95 C 1.08 V** against 100 ps. Fix: third stage
   10/5 um, last stage 30.4/14 um: 93.3 ps rising and 88.7 ps falling at ss, extracted (buffer.toml).
 - **Thin poly jogs left Gat.b notches beside contact pads.** Fix: the jog is full height where a pad sits within
