@@ -73,10 +73,7 @@ test: gate-rtl measure-test build/gate/goltick_gate.spice layout
 
 DRAWN := signoff/ring.toml signoff/buffer.toml
 
-# the drawn cells are checked against their schematics less the wire estimates, which extraction replaces
 layout:
-	mkdir -p build/drawn
-	for cell in goltick_ring goltick_buffer; do sed '/ cparasitic /d' spice/$$cell.spice > build/drawn/$$cell.spice; done
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 	@test -s build/gds/goltick_ring.gds && test -s build/gds/goltick_buffer.gds || { echo "make layout: a cell was not written"; exit 1; }
 	python3 scripts/rules.py build/gds/goltick_ring.gds build/gds/goltick_buffer.gds

@@ -87,7 +87,7 @@ def ring_of_taps(cell, x1, y1, x2, y2, width):
 
 
 # inverter widths as in the ring's schematic (wpi, wni; l = 0.17 um)
-WPI, WNI = 2.4, 1.2
+WPI, WNI = 3.42, 1.71
 # ring rows, bottom to top
 PITCH = 5.0
 Y_VSS = (1.0, 1.6)

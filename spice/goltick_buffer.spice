@@ -16,11 +16,6 @@ xn3 N3 N2 VSS VSUB sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=1
 xp4 OUT N3 VDD VNW sg13_lv_pmos w=30.4u l=0.13u ng=8 ad=5.78p as=6.92p pd=33.4u ps=41.6u
 xn4 OUT N3 VSS VSUB sg13_lv_nmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.5u ps=23.1u
 
-* wire estimates
-xw1 N1 VSS cparasitic c=1.8f
-xw2 N2 VSS cparasitic c=2.8f
-xw3 N3 VSS cparasitic c=5.4f
-
 * rail decoupling, cmim units of 30u x 30u (1.36 pF)
 * one unit direct, the edge's local charge
 xcx VDD VSS cap_cmim w=30u l=30u m=1

@@ -1,13 +1,13 @@
 * goltick_ring
-* stage load on each of S1 to S5 at tt, ringload bench (full-swing charge) and the planned placement:
-*   gate   12.1 fF  next inverter with its Miller share, one tap or dummy tap
-*   drain   4.9 fF  both inverter drains, the off PMOS twin, the PD clamp
-*   wire    2.0 fF  folded row at 7 um pitch with equal runs: 15 um of Metal2 at 0.073 fF/um,
-*                   8 um of Metal1 at 0.085 fF/um, 0.2 fF of vias; 11 % of the node
+* stage load on each of S1 to S5, gate, junction and wire shares:
+*   gate      next inverter with its Miller share, one tap or dummy tap
+*   junction  both inverter drains, the off PMOS twin, the PD clamp
+*   wire      drawn, folded row at 5 um pitch, every other stage mirrored, one Metal3 lane;
+*             the extracted netlist carries it, so the schematic has none
 .subckt goltick_ring PBIAS NBIAS RUN PD CLK_EN CLK GCLK VDD VSS VNW VSUB
 * L = 0.17 um: part of each edge is the inverter's own overdrive, so the MOS corners move the
 * period less than at 0.13 um, where it follows the next stage's threshold
-.param wpi=2.4u wni=1.2u li=0.17u cw=2f
+.param wpi=3.42u wni=1.71u li=0.17u
 
 * pd_b for the pmos clamps
 xpdp PDB PD VDD VNW sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -78,13 +78,4 @@ xgnc GN CLK GM VSUB sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=
 xgnd GM CLK_EN VSS VSUB sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xgip GCLK GN VDD VNW sg13_lv_pmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
 xgin GCLK GN VSS VSUB sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
-
-* wire estimates, kit cparasitic
-xw1 S1 VSS cparasitic c={cw}
-xw2 S2 VSS cparasitic c={cw}
-xw3 S3 VSS cparasitic c={cw}
-xw4 S4 VSS cparasitic c={cw}
-xw5 S5 VSS cparasitic c={cw}
-xwc CLK VSS cparasitic c=3f
-xwg GCLK VSS cparasitic c=3f
 .ends goltick_ring
