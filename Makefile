@@ -5,13 +5,14 @@ JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: help typ corners gate gate-rtl measure-test lsweep test split layout lvs pex model
+.PHONY: help typ corners gate gate-tb gate-flow measure-test lsweep test split layout lvs pex model
 
 help:
 	@echo "make typ           wake bench at tt: EN to a settled clock, gate in the run"
 	@echo "make corners       wake at every corner, both supplies and the mismatch samples; then the crossed corners"
 	@echo "make gate          map rtl/goltick_gate.sv to the kit's cells and renew spice/goltick_gate.spice"
-	@echo "make gate-rtl      the gate's RTL bench in Icarus"
+	@echo "make gate-tb       the gate's cocotb bench around the ring model, and its reset test in Icarus"
+	@echo "make gate-flow     the gate through the kit's stock OpenROAD flow, slow and fast corners"
 	@echo "make measure-test  the tests of the benches' measurement code"
 	@echo "make lsweep        1 to 10 nH, separate against strapped ties; writes doc/lsweep.csv"
 	@echo "make layout        draw the ring and the buffer into build/gds and measure LU.b and wide-line spaces"
@@ -41,14 +42,15 @@ build/gate/goltick_gate.spice: $(GATE_SRC)
 	python3 scripts/gate_netlist.py build/gate/goltick_gate.json $@
 
 # a failed check is printed as a listed miss; a bench that does not finish fails the target
-gate-rtl: rtl/goltick_gate.sv rtl/tb/goltick_gate_tb.sv
-	mkdir -p build/gate
-	iverilog -g2012 -o build/gate/goltick_gate_tb.vvp rtl/tb/goltick_gate_tb.sv rtl/goltick_gate.sv
-	vvp -n build/gate/goltick_gate_tb.vvp > build/gate/goltick_gate_tb.log
-	@grep -q "^SUMMARY" build/gate/goltick_gate_tb.log || { echo "gate RTL bench did not finish"; exit 1; }
-	@! grep -q "^FAIL timeout" build/gate/goltick_gate_tb.log || { echo "gate RTL bench timed out"; exit 1; }
-	@echo "gate RTL bench, listed misses:"; grep "^FAIL" build/gate/goltick_gate_tb.log || echo "  none"
-	@grep -E "^[0-9]+ passed, [0-9]+ failed$$" build/gate/goltick_gate_tb.log
+gate-tb: rtl/goltick_gate.sv rtl/tb/test_gate.py rtl/tb/test_gate_reset.py rtl/tb/ring_model.py
+	mkdir -p build/gate_tb
+	python3 benches/gate_tb.py | tee build/gate_tb/gate_tb.log
+	@grep -qx "failures = 0" build/gate_tb/gate_tb.log && grep -qx "reset_unknowns = 0" build/gate_tb/gate_tb.log
+
+gate-flow: rtl/goltick_gate.sv synth/goltick_gate.tcl
+	mkdir -p build/gate_flow
+	python3 benches/gate_flow.py | tee build/gate_flow/gate_flow.log
+	@grep -qx "violations = 0" build/gate_flow/gate_flow.log && ! grep -q "^slack_ns = -" build/gate_flow/gate_flow.log
 
 measure-test:
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -60,7 +62,7 @@ lsweep:
 	@cat doc/lsweep.csv
 
 # the drawn cells' configurations run beside the whole IP's, one core each: their DRC is single-threaded
-test: gate-rtl measure-test build/gate/goltick_gate.spice layout
+test: gate-tb measure-test build/gate/goltick_gate.spice layout
 	mkdir -p build
 	pids=""; for config in $(DRAWN); do \
 	  signoff run $$config -j 1 > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; done; \

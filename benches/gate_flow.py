@@ -1,0 +1,91 @@
+"""gate_flow: rtl/goltick_gate.sv through the kit's stock OpenROAD flow, slow and fast corners, 5% derate."""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+THREADS = 2
+PLATFORM_LIB = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "lib")
+CORNER_LIBS = {
+    "slow": ["sg13g2_stdcell_slow_1p08V_125C.lib", "goltick_gate_delay_slow.lib"],
+    "fast": ["sg13g2_stdcell_fast_1p32V_m40C.lib", "goltick_gate_delay_fast.lib"],
+}
+
+
+def run(cmd, log, env=None, cwd=ROOT):
+    with open(log, "w") as f:
+        done = subprocess.run(cmd, cwd=cwd, env=env, stdout=f, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        sys.exit(f"gate_flow: {' '.join(cmd[:3])} failed, see {log}")
+
+
+def count_route_drc(path):
+    # the detailed router's report lists one 'violation type' line for each marker
+    with open(path) as f:
+        return sum(1 for line in f if line.startswith("violation type"))
+
+
+def count_antenna(path):
+    with open(path) as f:
+        text = f.read()
+    found = re.findall(r"Found (\d+) net violations", text)
+    if not found:
+        sys.exit(f"gate_flow: no antenna count in {path}")
+    return int(found[-1])
+
+
+def main():
+    work = os.path.abspath(os.path.join(os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "gate_flow")), "flow"))
+    os.makedirs(os.path.join(work, "synth"), exist_ok=True)
+    env = dict(os.environ, TMPDIR="/tmp", PDK_ROOT=PDK_ROOT, GATE_BUILD=os.path.join(work, "synth"))
+    run(["yosys", "-q", "-l", os.path.join(work, "yosys.log"), "-c", "synth/goltick_gate.tcl"],
+        os.path.join(work, "synth.log"), env)
+    run([sys.executable, "flow/delay_macro.py", os.path.join(work, "macro")], os.path.join(work, "macro.log"))
+
+    make = ["make", "-C", FLOW_HOME, f"DESIGN_CONFIG={ROOT}/flow/config.mk", f"WORK_HOME={work}",
+            f"GATE_FLOW_ROOT={ROOT}", f"GATE_FLOW_WORK={work}", f"NUM_CORES={THREADS}",
+            # the timeout cell has no drawn layout: its cell stays empty in the merged GDS
+            "GDS_ALLOW_EMPTY=goltick_gate_delay"]
+    run(make + ["finish"], os.path.join(work, "orfs.log"), env)
+    run(make + ["drc"], os.path.join(work, "drc.log"), env)
+
+    design = os.path.join("ihp-sg13g2", "goltick_gate", "base")
+    results = os.path.join(work, "results", design)
+    reports = os.path.join(work, "reports", design)
+    logs = os.path.join(work, "logs", design)
+
+    slacks = {}
+    for corner, names in CORNER_LIBS.items():
+        libs = [os.path.join(PLATFORM_LIB, names[0]), os.path.join(work, "macro", names[1])]
+        log = os.path.join(work, f"sta_{corner}.log")
+        sta_env = dict(env, RESULTS=results, STA_LIBS=" ".join(libs))
+        run(["openroad", "-no_init", "-no_splash", "-threads", str(THREADS), "-exit", "flow/sta.tcl"], log, sta_env)
+        with open(log) as f:
+            text = f.read()
+        for check in ("max", "min"):
+            found = re.search(rf"^worst slack {check} (\S+)", text, re.M)
+            if not found:
+                sys.exit(f"gate_flow: no {check} slack in {log}")
+            slacks[(corner, check)] = float(found.group(1))
+
+    route_drc = count_route_drc(os.path.join(reports, "5_route_drc.rpt"))
+    antenna = count_antenna(os.path.join(logs, "5_2_route.log"))
+    with open(os.path.join(reports, "6_drc_count.rpt")) as f:
+        klayout_drc = int(f.read().split()[0])
+
+    print("note: goltick_gate_delay enters the flow as an abstract macro (LEF and Liberty from flow/delay_macro.py, "
+          "rise 7.51 to 11.31 ns); it has no drawn layout, so its cell is empty in the GDS that DRC reads")
+    for (corner, check), value in slacks.items():
+        print(f"{'setup' if check == 'max' else 'hold'}_{corner}_ns = {value:.4f}")
+    print(f"route_drc = {route_drc}")
+    print(f"antenna = {antenna}")
+    print(f"klayout_drc = {klayout_drc}")
+    print(f"slack_ns = {min(slacks.values()):.4f}")
+    print(f"violations = {route_drc + antenna + klayout_drc}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+cut_rows -halo_width_x 0 -halo_width_y 0
