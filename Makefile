@@ -5,7 +5,7 @@ JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: help typ corners gate gate-rtl measure-test lsweep test split layout lvs pex model
+.PHONY: help typ corners gate gate-rtl measure-test lsweep test substrate split layout lvs pex model
 
 help:
 	@echo "make typ           wake bench at tt: EN to a settled clock, gate in the run"
@@ -17,6 +17,8 @@ help:
 	@echo "make layout        draw the ring and the buffer into build/gds and measure LU.b and wide-line spaces"
 	@echo "make lvs           the drawn cells' DRC and LVS"
 	@echo "make pex           the drawn cells' extraction, build/extracted/CELL.spice"
+	@echo "make substrate     the drawn cells' substrate networks, joined to their extracted netlists in build/substrate"
+	@echo "make split         package rails, quiet ties, quiet sources: each share of the period disturbance at tt; writes doc/split.csv"
 	@echo "make test          everything CI runs: the gate, the tests, every sign-off configuration, the pending list"
 
 typ:
@@ -89,5 +91,15 @@ pex: layout
 	signoff extract signoff/ring.toml
 	signoff extract signoff/buffer.toml
 
-split model:
+# the networks place each MOS through Magic's own flat netlist and .ext, which signoff extract leaves beside it
+substrate: pex
+	for cell in ring buffer; do \
+	  python3 -m substrate --gds build/gds/goltick_$$cell.gds --extracted build/extracted/goltick_$$cell.spice \
+	    --magic build/signoff/$$cell.extract/cells/goltick_$$cell --out build/substrate/goltick_$$cell.spice || exit 1; done
+
+split: substrate
+	python3 benches/split.py
+	@cat doc/split.csv
+
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
