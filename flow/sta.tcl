@@ -4,6 +4,10 @@ foreach lib $::env(STA_LIBS) {
 }
 read_db $::env(RESULTS)/6_final.odb
 read_sdc $::env(RESULTS)/6_final.sdc
+# the ring's own clock at this corner
+create_clock -name clk -period $::env(STA_PERIOD) [get_ports clk]
+set_clock_uncertainty 0.05 [get_clocks clk]
+set_clock_transition 0.1 [get_clocks clk]
 read_spef $::env(RESULTS)/6_final.spef
 set_propagated_clock [all_clocks]
 
