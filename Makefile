@@ -5,7 +5,7 @@ JOBS     ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: help typ corners gate gate-tb gate-flow measure-test lsweep test substrate split layout lvs pex model
+.PHONY: help typ corners gate gate-tb gate-flow measure-test lsweep test substrate split layout lvs pex model plots
 
 help:
 	@echo "make typ           wake bench at tt: EN to a settled clock, gate in the run"
@@ -20,6 +20,7 @@ help:
 	@echo "make pex           the drawn cells' extraction, build/extracted/CELL.spice"
 	@echo "make substrate     the drawn cells' substrate networks, joined to their extracted netlists in build/substrate"
 	@echo "make split         package rails, quiet ties, quiet sources: each share of the period disturbance at tt; writes doc/split.csv"
+	@echo "make plots RUN=... the datasheet's figures in doc/ from PLOTS_FROM (default build/signoff/goltick)"
 	@echo "make test          everything CI runs: the gate, the tests, every sign-off configuration, the pending list"
 
 typ:
@@ -99,6 +100,13 @@ substrate: pex
 split: substrate
 	python3 benches/split.py
 	@cat doc/split.csv
+
+PLOTS_FROM ?= build/signoff/goltick
+
+# each figure's footer names its run, so RUN is required, e.g. RUN="clean-clone run of abc1234"
+plots: layout
+	@test -n "$(RUN)" || { echo "make plots: name the run, RUN=\"...\""; exit 1; }
+	python3 scripts/plots.py $(PLOTS_FROM) --run "$(RUN)"
 
 model:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
