@@ -1,4 +1,4 @@
-* pdpulse: pd pulses of 0.2, 1, 5 and 20 ns into the bias blocks, each copy loaded by a parked ring
+* pdpulse: pd pulses of 0.2, 1, 5 and 20 ns into the bias blocks, each copy loaded by a parked ring and its balance
 .param tpd=0.2u tpulse=5.5u
 * the trapezoidal rule stopped with "timestep too small" as the bias started at ss -40 C, gear alone
 * at a bypass opening at ff 95 C 1.32 V; with five copies the default solver found no operating
@@ -17,6 +17,7 @@ xbuf0 PD0 PDI0 VDD 0 sg13g2_buf_1
 xv0 VREF0 PD0 PBIAS0 IREF0 VDDV0 0 VDDV0 0 goltick_vtoi
 xm0 IREF0 PD0 PBIAS0 NBIAS0 OK0 VDDM0 0 VDDM0 0 goltick_mirror
 xr0 PBIAS0 NBIAS0 0 PD0 0 CLK0 GCLK0 VDD 0 VDD 0 goltick_ring
+xb0 PBIAS0 NBIAS0 0 VDD 0 VDD 0 goltick_balance
 * ac probe for the filter corners, 0 A at dc
 iac0 IREF0 0 dc 0 ac 1u
 
@@ -27,6 +28,7 @@ xbuf PD PDI VDD 0 sg13g2_buf_1
 xv VREF PD PBIAS IREF VDD 0 VDD 0 goltick_vtoi
 xm IREF PD PBIAS NBIAS OK VDD 0 VDD 0 goltick_mirror
 xr PBIAS NBIAS 0 PD 0 CLK GCLK VDD 0 VDD 0 goltick_ring
+xb PBIAS NBIAS 0 VDD 0 VDD 0 goltick_balance
 .ends pdcopy
 
 * copies 1 to 4: the long pd, then one pulse each

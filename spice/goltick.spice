@@ -7,4 +7,5 @@ xties VNW VSUB VNWR VSUBR goltick_ties
 xring PBIAS NBIAS RUN SLEEP CLK_EN CLK GCLK VDD VSS VNWR VSUBR goltick_ring
 xgate CLK EN PD BIAS_OK RUN CLK_EN SLEEP VDD VSS goltick_gate
 xbuffer GCLK CLK_OUT VDD VSS VNW VSUB goltick_buffer
+xbalance PBIAS NBIAS RUN VDD VSS VNWR VSUBR goltick_balance
 .ends goltick

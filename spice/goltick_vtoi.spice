@@ -22,9 +22,14 @@ xmts  CS PD TS VNWL     sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.6
 * input pair: wide and short for a low V_SG (body on VNW) so that the tail keeps its V_DS margin
 * at ss 1.08 V (0.2 V + V_SG + tail V_DSsat). Not wider: the pair's gm sets the loop's gain above
 * the nulling zero, and a 32 um pair left 8 dB of gain margin at ff -40 C.
-* XM1 senses FB (through the probe VSTB), XM2 takes VREF.
+* XM1 senses FB (through the probe VSTB), XM2 takes VREF through its filter.
 xm1   D1 FBI CS VNWL    sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
-xm2   X VREF CS VNWL    sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+xm2   X VREFF CS VNWL   sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+* vref filter to the local vss, about 2 MHz
+* VREF comes from the board's ground, FB sits on R_SET to the chip's VSS: the ground bounce at the package
+* resonance stood between the pair's gates and rectified into I_REF while the buffer switched.
+xrvf  VREF VREFF VSUBL  rppd w=0.5u l=100u
+xcvf  VREFF VSS cap_cmim w=30u l=30u
 * NMOS mirror load, l=2u for gain; its V_GS sets the pair's drains about 0.3 V below the pair's sources
 xm3   D1 D1 VSS VSUBL   sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xm4   X D1 VSS VSUBL    sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u

@@ -167,7 +167,16 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 - **The PD clamps on PBIAS and NBIAS leaked through the filter resistors** (0.58 mV at ff_hot). Fix: removed; the
   closed bypass carries the clamps on IREF and NBR.
 - **The ring's start kicks the MIM-filtered bias more at ss 95 C.** wake at ss_hot: 2.06 % of period still to
-  come at 1.08 V (limit 0.5 %). Open, listed as pending.
+  come at 1.08 V (limit 0.5 %). Second attempt, the local ties (the ties' ringing, above): 1.28 % at ss -40 C
+  1.32 V in the clean-clone run of 16acbe8, six of ten runs over.
+- **Third attempt, charge balance.** wake on the extracted ring (commit e8c74da, bench runs): V_SG on the filtered
+  PBIAS rose 0.46 mV and V_GS on NBIAS 0.13 mV as the ring started at tt, 0.43 % still to come. The PMOS kick
+  over the NMOS one is 3.5, near the ratio of the starvers' W x L (60 and 15 um2), as a channel-charge kick
+  should be. Fix: goltick_balance, a long dummy on each bias whose drain RUN drives the other way (saturated
+  while parked, in triode while running), a third of the starvers' W x L at about a fortieth of a starver's
+  current. A full copy of W x L over-corrected (1.04 % at tt 1.32 V, half of it 0.28 %). With a third:
+  0.085, 0.158 and 0.082 % at tt 1.2, 1.08 and 1.32 V, 0.075 % at ss -40 C 1.08 V; but 1.71 % at ss -40 C
+  1.32 V and 1.01 % at ff -40 C 1.32 V, where the raw IREF moved 1.8 to 2 mV while the ring ran.
 
 - A cascode-gate sink mirrored from NBIAS had no headroom at ss -40 C 1.08 V. Fix: a weak-inversion NMOS pair
   and a replica diode with a series rppd set the cascode gate.
@@ -195,6 +204,11 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 - The pass device leaked about 0.5 uA into IREF in power-down at ff 95 C. Fix: a series switch (72 nA).
 - The tail's PD switch dropped 40 mV. Fix: 8 um wide (11 to 13 mV).
 - The start-up latch's running state with a dead core was a valid DC solution. Fix: a leaking restart device.
+- **I_REF moved while the buffer switched** at 1.32 V (wake at ff -40 C 1.32 V on the extracted ring, bench
+  run): V_SG of the raw IREF node fell 1.8 mV over 130 ns of clock, and the filters carried it on as 1.01 % of
+  period still to come. Cause: VREF comes from the board's ground and FB sits on R_SET to the chip's VSS, so
+  the ground bounce at the package resonance stood between the input pair's gates and rectified. Fix: VREF
+  through a 2 MHz rppd and MIM filter to the local VSS: 0.6 mV and 0.30 % in a copy of the same run.
 
 ## Layout (layout/core.py)
 
