@@ -17,6 +17,7 @@ help:
 	@echo "make layout        draw the ring and the buffer into build/gds and measure LU.b and wide-line spaces"
 	@echo "make lvs           the drawn cells' DRC and LVS"
 	@echo "make pex           the drawn cells' extraction, build/extracted/CELL.spice"
+	@echo "make model         fit the period model at tt, then its agreement with transistors at every corner"
 	@echo "make test          everything CI runs: the gate, the tests, every sign-off configuration, the pending list"
 
 typ:
@@ -89,5 +90,13 @@ pex: layout
 	signoff extract signoff/ring.toml
 	signoff extract signoff/buffer.toml
 
-split model:
+split:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# the tt run writes its block figures before it judges them, so that a stale or missing fit is mended from it
+model:
+	rm -rf build/model/fit build/model/corners
+	-signoff sim $(CONFIG) model --corner tt -j 1 --out build/model/fit
+	python3 -m model.fit build/model/fit/spec/model/tt/model.json
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/model/corners
+	python3 -m model.table build/model/corners/spec/model
