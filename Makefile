@@ -21,6 +21,7 @@ help:
 	@echo "make substrate     the drawn cells' substrate networks, joined to their extracted netlists in build/substrate"
 	@echo "make split         package rails, quiet ties, quiet sources: each share of the period disturbance at tt; writes doc/split.csv"
 	@echo "make plots RUN=... the datasheet's figures in doc/ from PLOTS_FROM (default build/signoff/goltick)"
+	@echo "make model         fit the period model at tt, then its agreement with transistors at every corner"
 	@echo "make test          everything CI runs: the gate, the tests, every sign-off configuration, the pending list"
 
 typ:
@@ -108,5 +109,10 @@ plots: layout
 	@test -n "$(RUN)" || { echo "make plots: name the run, RUN=\"...\""; exit 1; }
 	python3 scripts/plots.py $(PLOTS_FROM) --run "$(RUN)"
 
+# the tt run writes its block figures before it judges them, so that a stale or missing fit is mended from it
 model:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+	rm -rf build/model/fit build/model/corners
+	-signoff sim $(CONFIG) model --corner tt -j 1 --out build/model/fit
+	python3 -m model.fit build/model/fit/spec/model/tt/model.json
+	signoff sim $(CONFIG) model -j $(JOBS) --out build/model/corners
+	python3 -m model.table build/model/corners/spec/model
