@@ -88,10 +88,11 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
    * - F2
      - Each fF of wire per ring node moves f by about 6 %; the schematic guessed 1 fF.
      - high
-     - Wire from the planned folded row (2 fF, 11 % of the node); tt re-centred with it. The drawn row extracts
-       6.2 to 6.6 fF a node, so the ring is re-centred again before its layout key goes in.
-     - ``ringload`` prints the gate and drain shares; ``freq_typ``; ``ring.toml`` on the extracted ring; pending
-       ``extracted_rows``.
+     - Wire from the planned folded row (2 fF, 11 % of the node); tt re-centred with it. The drawn row extracted
+       6.2 to 6.6 fF a node, then 4.0 to 4.7 fF once redrawn; goltick.toml now takes the drawn ring and buffer,
+       their schematics carry no wire estimate, and the ring is re-centred on its extraction (3.42/1.71 um).
+     - ``ringload`` prints the gate and drain shares; ``freq_typ`` and every whole-circuit row on the extracted
+       ring and buffer; ``ring.toml`` on the extracted ring alone.
    * - F3
      - The RC dampers from source to tie cut the ties' isolation to 4.2 dB at 10 nH.
      - high

@@ -115,6 +115,14 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   clean-clone run of 16acbe8 still found no operating point in a few runs, whose logs name the inner nodes of
   other rppd parts (the gate delay's, the V-to-I's nulling resistor, the mirror's R_S) and a kit flop's PMOS;
   a copy with the gate delay's part over its own well (body on FOOT) converged for one of three such decks.
+- **Some whole-circuit operating points still failed on the extracted ring** (bounce at tt 1.08 V and at VREF
+  0.4 V, tiefault with a tie pin open; bench runs on 5c6a4cf): gmin and source stepping end at singular inner
+  nodes of PSP and r3_cmc parts. Fix, partly: ngspice's transient operating point stands in where the dc one
+  fails, 8 us of power-up at up to 5 ns a step with the supplies ramped over 20 ns, long enough for BIAS_OK.
+  tiefault at tt then read 184 mV. Shorter spans left BIAS_OK low and the clock parked (2 us); 1 ns steps over
+  10 us worked but took 15 CPU-minutes a run. The two bounce runs still failed at the start of that transient
+  (xpvdd.mid) with 5 or 10 ns steps and 20 or 100 ns ramps; one of them had run with 10 ns and 100 ns on the
+  schematic ring.
 - **pdpulse stalled after its 0.2 ns PD pulse** ('timestep too small' at the pulse's PD node, 80 ns after it, at
   tt 1.08 V with at most 10 ns a step; at tt 1.32 V near BIAS_OK's rise with 2 ns). Fix: at most 1 ns a step.
 - **startup stalled at the bias's start at ff -40 C** ('timestep too small' at xpvdd.mid, 91 ns) once its
@@ -225,8 +233,9 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   length and overlap that the extracted devices (pre_layout = 0) do not carry (443.5 MHz with pre_layout = 0 on
   the schematic), and the schematic counts the inverter pair's shared drain twice (464.3 MHz with both
   corrected). Those widths centre the extracted ring (413.7 MHz at ss, 458.0 at ff); at the schematic's present
-  widths the drawn ring runs at 582 MHz at tt (ring.toml). The step waits for goltick.toml to take the layout,
-  listed as pending.
+  widths the drawn ring runs at 582 MHz at tt (ring.toml). Fix: goltick.toml takes the drawn ring and buffer
+  (commit e8c74da), both schematics lose their wire estimates, and the ring takes 3.42/1.71 um: wake at tt reads
+  481.8 MHz on the extracted ring and 429.2 MHz on its schematic (bench runs on e8c74da).
 - **The drawn buffer's edge into 200 fF was 106.9 ps at ss 95 C 1.08 V** against 100 ps. Fix: third stage
   10/5 um, last stage 30.4/14 um: 93.3 ps rising and 88.7 ps falling at ss, extracted (buffer.toml).
 - **Thin poly jogs left Gat.b notches beside contact pads.** Fix: the jog is full height where a pad sits within
