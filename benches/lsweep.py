@@ -1,22 +1,31 @@
-"""lsweep: period disturbance against the pin inductance, separate ties against strapped ties."""
+"""lsweep: period disturbance against the pin inductance, separate ties against strapped ties, with the
+extracted ring and buffer on their substrate networks."""
 import concurrent.futures
 import math
 import os
+import pathlib
+import re
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import measure as m  # noqa: E402
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+import measure as m  # noqa: E402
+from substrate.gds import LayoutError  # noqa: E402
+from substrate.netlist import NetlistError, attach, locate  # noqa: E402
+from substrate.network import from_layout  # noqa: E402
+
 POINTS_NH = [1, 2, 3, 5, 7, 10]
-JOBS = 3                # ngspice runs at once, one thread each
+JOBS = 2                # ngspice runs at once, one thread each
+DRAWN = ["goltick_ring", "goltick_buffer"]
+LAYOUT = "build/gds/{cell}.gds"     # the cells' layout key in signoff/goltick.toml
 EN_SHIFT_NS = 0.77      # 0.37 of the period at tt
 FLOOR_MARGIN = 10       # a gain is read only where both disturbances are this many floors
 
 DECK = """* lsweep at {lnh} nH: two ideal copies, separate ties, strapped ties
 .include {header}
-.include {netlist}
+.include {cells}
 .include {root}/spice/goltick.spice
 .include {root}/benches/package.spice
 .include {root}/benches/drive.spice
@@ -68,6 +77,7 @@ xt TVDD TVSS TVDD TVSS TREF TEN TPD TOUT goltick
 clt TOUT 0 200f
 
 .ic v(xi.bias_ok)=0 v(xj.bias_ok)=0 v(xs.bias_ok)=0 v(xt.bias_ok)=0
+{nodeset}
 .save v(IOUT) v(JOUT) v(SOUT) v(TOUT) v(xi.clk) v(xj.clk) v(xs.clk) v(xt.clk) v(IEN) v(JEN)
 * the window ends 46 periods after EN: 100 ns at tt
 .options klu itl1=500 itl6=500
@@ -83,6 +93,38 @@ wrdata lsweep_{lnh}nh.dat v(IOUT) v(JOUT) v(SOUT) v(TOUT) v(xi.clk) v(xj.clk) v(
 .end
 """
 
+# four copies on the substrate networks find no operating point from zero, one copy does: its operating
+# point is every copy's nodeset, a start for Newton only
+SEED = """* lsweep: one ideal-pin copy's operating point
+.include {header}
+.include {cells}
+.include {root}/spice/goltick.spice
+.include {root}/benches/package.spice
+.include {root}/benches/drive.spice
+
+vdrv VDRV 0 {{vdd}}
+vpd PDI 0 0
+ven ENI 0 0
+vi1 IVDD 0 {{vdd}}
+vi2 IVNW 0 {{vdd}}
+xrefi IREF goltick_vref
+xpdi PDI IPD VDRV goltick_logic
+xeni ENI IEN VDRV goltick_logic
+xi IVDD 0 IVNW 0 IREF IEN IPD IOUT goltick
+cli IOUT 0 200f
+
+.ic v(xi.bias_ok)=0
+.options klu itl1=500 itl6=500
+.tran 1p 1p
+.control
+set num_threads=1
+run
+set filetype=ascii
+write lsweep_seed.raw
+.endc
+.end
+"""
+
 
 def spiceinit(folder):
     osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
@@ -92,20 +134,95 @@ def spiceinit(folder):
             fh.write(f"osdi {os.path.join(osdi, name)}\n")
 
 
-def one(lnh, vdd, work):
-    deck = os.path.join(work, f"lsweep_{lnh}nh.spice")
-    with open(deck, "w") as fh:
-        fh.write(DECK.format(lnh=lnh, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                             root=ROOT, en2=5 + EN_SHIFT_NS, en2_end=5.05 + EN_SHIFT_NS))
-    log = os.path.join(work, f"lsweep_{lnh}nh.log")
+def subcircuit(text, cell):
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends[ \t]+{cell}[ \t]*$", text)
+    if not found:
+        raise m.MeasureError(f"$SIGNOFF_NETLIST holds no subcircuit {cell}")
+    return found
+
+
+def magic_folder(work, cell):
+    """Magic's flat.spice and flat.ext of the cell, which the same signoff run left under its output folder."""
+    spec = next((p for p in pathlib.Path(work).resolve().parents if p.name == "spec"), None)
+    if spec is None:
+        raise m.MeasureError(f"{work} lies under no spec folder of a signoff run, so Magic's files of {cell} are unknown")
+    folder = spec.parent / "cells" / cell
+    missing = [name for name in ("flat.spice", "flat.ext") if not (folder / name).is_file()]
+    if missing:
+        raise m.MeasureError(f"{folder}: no {' or '.join(missing)} of Magic's extraction of {cell}, so its substrate "
+                             "network can't be placed; the cell needs its layout key in signoff/goltick.toml")
+    return folder
+
+
+def with_substrate(work):
+    """The bench's cells with the ring and the buffer each joined to its substrate network."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as fh:
+        text = fh.read()
+    for cell in DRAWN:
+        found = subcircuit(text, cell)
+        if "extracted by Magic" not in text[max(0, found.start() - 200):found.start()]:
+            raise m.MeasureError(f"{cell} in $SIGNOFF_NETLIST is not its extracted netlist, so it has no substrate network")
+        extracted = os.path.join(work, f"{cell}.extracted.spice")
+        with open(extracted, "w") as fh:
+            fh.write(found.group(0) + "\n")
+        magic = magic_folder(work, cell)
+        try:
+            network = from_layout(os.path.join(ROOT, LAYOUT.format(cell=cell)), cell)
+            where = locate(extracted, str(magic / "flat.spice"), str(magic / "flat.ext"))
+            joined, moved = attach(network, extracted, where, f"{cell}_substrate")
+        except (LayoutError, NetlistError, OSError) as error:
+            raise m.MeasureError(f"substrate network of {cell}: {error}") from None
+        if moved != len(where):
+            raise m.MeasureError(f"{cell}: {moved} of {len(where)} MOS bulks moved onto the substrate network")
+        print(f"{cell}: {len(network.resistors)} substrate resistors, {moved} MOS bulks on the network")
+        text = text[:found.start()] + joined.rstrip("\n") + text[found.end():]
+    cells = os.path.join(work, "cells_substrate.spice")
+    with open(cells, "w") as fh:
+        fh.write(text)
+    return cells
+
+
+def ngspice(deck, log, what):
     with open(log, "w") as fh:
-        rc = subprocess.call(["ngspice", "-b", deck], cwd=work, stdout=fh, stderr=subprocess.STDOUT)
+        rc = subprocess.call(["ngspice", "-b", deck], cwd=os.path.dirname(deck), stdout=fh, stderr=subprocess.STDOUT)
     if rc != 0:
-        raise m.MeasureError(f"ngspice failed at {lnh} nH (exit {rc}); see {log}")
+        raise m.MeasureError(f"ngspice failed {what} (exit {rc}); see {log}")
     with open(log) as fh:
         errors = [line for line in fh if line.lstrip().lower().startswith(("error", "fatal"))]
     if errors:
-        raise m.MeasureError(f"ngspice reported an error at {lnh} nH: {errors[0].strip()}; see {log}")
+        raise m.MeasureError(f"ngspice reported an error {what}: {errors[0].strip()}; see {log}")
+
+
+def nodeset(work, cells):
+    """The ideal copy's node voltages at its operating point, as a .nodeset for the four copies."""
+    deck = os.path.join(work, "lsweep_seed.spice")
+    with open(deck, "w") as fh:
+        fh.write(SEED.format(header=os.environ["SIGNOFF_HEADER"], cells=cells, root=ROOT))
+    ngspice(deck, os.path.join(work, "lsweep_seed.log"), "at the seed operating point")
+    with open(os.path.join(work, "lsweep_seed.raw")) as fh:
+        lines = fh.read().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    head = lines.index("Variables:")
+    names = [lines[head + 1 + i].split()[1] for i in range(count)]
+    values = lines.index("Values:")
+    first = [float(lines[values + 1].split()[1])] + [float(lines[values + 1 + i]) for i in range(1, count)]
+    words = []
+    for name, volts in zip(names, first):
+        # device-internal nodes and the latch that .ic sets stay out
+        if not name.startswith("v(xi.") or "#" in name or name == "v(xi.bias_ok)":
+            continue
+        words += [f"v(x{tag}.{name[5:-1]})={volts:.6g}" for tag in "ijst"]
+    if not words:
+        raise m.MeasureError("the seed operating point holds no node of the ideal copy")
+    return ".nodeset " + "\n+ ".join(" ".join(words[i:i + 8]) for i in range(0, len(words), 8))
+
+
+def one(lnh, vdd, work, cells, start):
+    deck = os.path.join(work, f"lsweep_{lnh}nh.spice")
+    with open(deck, "w") as fh:
+        fh.write(DECK.format(lnh=lnh, header=os.environ["SIGNOFF_HEADER"], cells=cells, nodeset=start,
+                             root=ROOT, en2=5 + EN_SHIFT_NS, en2_end=5.05 + EN_SHIFT_NS))
+    ngspice(deck, os.path.join(work, f"lsweep_{lnh}nh.log"), f"at {lnh} nH")
     return measure_point(lnh, vdd, work)
 
 
@@ -143,8 +260,10 @@ def main():
     if len(sys.argv) == 3 and sys.argv[1] == "--points":
         points = [int(x) for x in sys.argv[2].split(",")]
     spiceinit(work)
+    cells = with_substrate(work)
+    start = nodeset(work, cells)
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        results = list(pool.map(lambda lnh: one(lnh, vdd, work), points))
+        results = list(pool.map(lambda lnh: one(lnh, vdd, work, cells, start), points))
     columns = ["period_ideal", "period_separate", "period_strapped", "shift_separate", "shift_strapped", "floor"]
     with open(os.path.join(work, "lsweep.csv"), "w") as fh:
         fh.write("l_nh," + ",".join(f"{c}_ps" for c in columns) + ",tie_gain_db\n")
