@@ -35,7 +35,9 @@ clb BOUT 0 200f
 .save v(AOUT) v(BOUT) v(xa.clk) v(xb.clk) v(AVDD) v(AVSS) v(AEN) v(xa.pbias) v(xa.nbias) v(xa.iref)
 + v(xa.xmirror.nbr) v(xb.pbias) v(xb.nbias) v(xb.iref) v(xb.xmirror.nbr)
 * KLU and 500 Newton steps before gmin stepping: with less the operating point failed at some corners
-.options klu itl1=500 itl6=500
+* 1 Gohm from every node to ground: the parked ring's floating nodes left gmin stepping singular at tt 1.08 V;
+* 1 nA a volt offsets the filtered bias by about 40 uV, the same in both copies
+.options klu itl1=500 itl6=500 rshunt=1e9
 .tran 20p 145n
 .control
 set num_threads=1

@@ -122,7 +122,9 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   tiefault at tt then read 184 mV. Shorter spans left BIAS_OK low and the clock parked (2 us); 1 ns steps over
   10 us worked but took 15 CPU-minutes a run. The two bounce runs still failed at the start of that transient
   (xpvdd.mid) with 5 or 10 ns steps and 20 or 100 ns ramps; one of them had run with 10 ns and 100 ns on the
-  schematic ring.
+  schematic ring. Fix for bounce: 1 Gohm from every node to ground, which defines the parked ring's floating
+  nodes; the dc operating point at tt 1.08 V then converged by gmin stepping (a copy of the run: 0.50 ps of
+  shift, 0.23 % of bias lag); a larger gmin alone did not.
 - **pdpulse stalled after its 0.2 ns PD pulse** ('timestep too small' at the pulse's PD node, 80 ns after it, at
   tt 1.08 V with at most 10 ns a step; at tt 1.32 V near BIAS_OK's rise with 2 ns). Fix: at most 1 ns a step.
 - **startup stalled at the bias's start at ff -40 C** ('timestep too small' at xpvdd.mid, 91 ns) once its
