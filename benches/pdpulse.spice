@@ -1,4 +1,5 @@
-* pdpulse: pd pulses of 0.2, 1, 5 and 20 ns into the bias blocks, each copy loaded by a parked ring and its balance
+* pdpulse: pd pulses of 0.2, 1, 5 and 20 ns into the bias blocks through the gate's request path, each copy loaded
+* by a parked ring and its balance
 .param tpd=0.2u tpulse=5.5u
 * the trapezoidal rule stopped with "timestep too small" as the bias started at ss -40 C, gear alone
 * at a bypass opening at ff 95 C 1.32 V; with five copies the default solver found no operating
@@ -7,7 +8,7 @@
 vvdd VDD 0 {vdd}
 vref VREFB 0 0.2
 
-* copy 0: one long pd only, with its own supplies
+* copy 0: one long pd only, with its own supplies; a long pd passes the request path unchanged, so a buffer drives it
 vmir0 VDDM0 0 {vdd}
 vvti0 VDDV0 0 {vdd}
 rvref0 VREFB VREF0 1k
@@ -24,7 +25,13 @@ iac0 IREF0 0 dc 0 ac 1u
 .subckt pdcopy VDD VREFB PDI PBIAS IREF NBIAS OK
 rvref VREFB VREF 1k
 cvref VREF 0 2p
-xbuf PD PDI VDD 0 sg13g2_buf_1
+xbuf PDP PDI VDD 0 sg13g2_buf_1
+* the gate's request path with the ring parked, its own cells: SLEEP (here PD) = request, held until BIAS_OK falls
+xhi HI VDD 0 sg13g2_tiehi
+xclr CLR OK PDP VDD 0 sg13g2_or2_1
+xreq REQ HI PDP CLR VDD 0 sg13g2_dlhrq_1
+xreqb REQB REQ VDD 0 sg13g2_inv_1
+xsleep PD VDD 0 REQB VDD 0 sg13g2_a21oi_1
 xv VREF PD PBIAS IREF VDD 0 VDD 0 goltick_vtoi
 xm IREF PD PBIAS NBIAS OK VDD 0 VDD 0 goltick_mirror
 xr PBIAS NBIAS 0 PD 0 CLK GCLK VDD 0 VDD 0 goltick_ring

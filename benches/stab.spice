@@ -58,7 +58,8 @@ let dc_gain_db = tdb[0]
 print pm_deg ugf_mhz gain_margin_db dc_gain_db
 .endc
 
-.option reltol=1e-4
+* 1 Gohm from every node to ground: the operating point failed at ss -40 C once VREF had its filter
+.option reltol=1e-4 rshunt=1e9
 vdd vdd 0 {vdd}
 vnw vnw vdd 0
 vsub vsub 0 0

@@ -44,8 +44,9 @@ ccoarse COARSE 0 1p
 
 .save v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(PD) v(TMR) v(VDD) v(VSS) v(xdut.pbias) v(xdut.nbias)
 + v(xdut.iref) v(xdut.xmirror.nbr)
-* gear and KLU: with the trapezoidal rule, with gear alone or with KLU alone, the run stalled at BIAS_OK's edge
-.options method=gear klu itl1=500 itl6=500
+* gear, sparse solver: on the first-cut mirror the trapezoidal rule and gear alone stalled at BIAS_OK's edge and
+* gear with KLU ran; on the drawn ring gear with KLU stalled at tt 0.13 us into the bias's start and gear alone ran
+.options method=gear itl1=500 itl6=500
 .tran 1n 40u 0 20n
 .control
 set num_threads=1

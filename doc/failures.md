@@ -125,6 +125,18 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   schematic ring. Fix for bounce: 1 Gohm from every node to ground, which defines the parked ring's floating
   nodes; the dc operating point at tt 1.08 V then converged by gmin stepping (a copy of the run: 0.50 ps of
   shift, 0.23 % of bias lag); a larger gmin alone did not.
+- **pdpulse missed its 0.2 ns pulse at ss 1.08 V on the drawn ring** (clean-clone run of f5f973c): the kit
+  buffer's pulse reached only 0.64 V at the bias blocks' PD port at ss -40 C, with the drawn ring's PD wire
+  on it. The bench drove the pin's pulse straight into the bias blocks, which the IP never does: the gate
+  holds a PD edge of any width as a request, and SLEEP stays high until BIAS_OK falls. Fix: each pulsed copy
+  takes its PD through the gate's own request path (the same kit latch, OR and SLEEP cells, the ring parked);
+  ss -40 C then met every pdpulse row at both supplies (bench run).
+- **startup stalled at tt 0.13 us into the bias's start** on the drawn ring with gear and KLU (clean-clone run
+  of f5f973c). A copy with gear and the sparse solver ran through (drift 0.486 %), as did one with 1 Gohm
+  shunts (drift 0.80 %: the shunts' nA through the filter resistors moved the drift). Fix: gear with the
+  sparse solver.
+- **stab found no operating point at ss -40 C** once VREF had its filter (clean-clone run of f5f973c); the
+  transient fallback gave no crossover. Fix: 1 Gohm from every node to ground, 91.7 deg then (bench run).
 - **pdpulse stalled after its 0.2 ns PD pulse** ('timestep too small' at the pulse's PD node, 80 ns after it, at
   tt 1.08 V with at most 10 ns a step; at tt 1.32 V near BIAS_OK's rise with 2 ns). Fix: at most 1 ns a step.
 - **startup stalled at the bias's start at ff -40 C** ('timestep too small' at xpvdd.mid, 91 ns) once its
