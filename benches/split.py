@@ -18,7 +18,7 @@ EN_SHIFT_NS = 0.77      # 0.37 of the period at tt
 FLOOR_MARGIN = 10
 
 BLOCKS = ["spice/goltick_vtoi.spice", "spice/goltick_mirror.spice", "spice/goltick_ties.spice",
-          "spice/goltick_gate.spice", "spice/goltick_gate_delay.spice"]
+          "spice/goltick_balance.spice", "spice/goltick_gate.spice", "spice/goltick_gate_delay.spice"]
 DRAWN = ["build/substrate/goltick_ring.spice", "build/substrate/goltick_buffer.spice"]
 
 HEADER = """.lib {models}/cornerMOSlv.lib mos_tt
