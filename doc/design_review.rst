@@ -78,12 +78,13 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - Flops powering up set could pass an unsettled clock.
      - high
      - BIAS_OK low clears RUN, CLK_EN, the counter and any PD request.
-     - ``powerup_ramp``; the gate's RTL bench powers up with every flop set.
+     - ``powerup_ramp``; the gate's cocotb bench (``gate_tb``) powers up with every flop set.
    * - F1
      - A 5 ns PD pulse left the timer charged: BIAS_OK came back at once, the clock ran 28 % slow, then a 49 % runt.
      - high
      - SLEEP resets the timer completely; a latch holds BIAS_OK low until the timer has rerun.
-     - ``pdpulse`` (bias blocks, 0.2 to 20 ns, every corner at both supplies); ``startup`` with a 5 ns PD pulse:
+     - ``pdpulse`` (bias blocks behind the gate's request path, 0.2 to 20 ns, every corner at both supplies);
+       ``startup`` with a 5 ns PD pulse:
        rows ``pd_restart_settle``, ``pd_restart_no_early_pulse``, ``pd_restart_time``.
    * - F2
      - Each fF of wire per ring node moves f by about 6 %; the schematic guessed 1 fF.
@@ -106,8 +107,9 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
    * - F5
      - ``tie_gain_10nh`` was read below the run's numerical floor.
      - medium
-     - A gain is read only where both disturbances exceed ten floors.
-     - ``lsweep`` prints the floor beside each figure.
+     - A gain is read only where both disturbances exceed ten floors; the bench now runs the extracted ring and
+       buffer on their substrate networks.
+     - ``lsweep`` prints the floor beside each figure; doc/lsweep.csv from ``make lsweep``.
    * - F6
      - EN, PD and VREF came from ideal sources.
      - low
@@ -150,8 +152,8 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - PD 260 ps into a high phase cut it to 79 %; PD before a rise let a 10 to 24 % runt out.
      - high
      - PD is taken like EN falling; the gate's SLEEP powers the bias and ring down once CLK_EN is low.
-     - ``pdstop`` (PD of 0.2 to 20 ns at four phases): rows ``pd_stop_pulse``, ``pd_out_low``; the gate's RTL
-       bench at 20 phases.
+     - ``pdstop`` (PD of 0.2 to 20 ns at four phases): rows ``pd_stop_pulse``, ``pd_out_low``; the gate's cocotb
+       bench (``gate_tb``) holds PD from 20 phases at 500 and 350 MHz.
    * - F13
      - At a 0.1 ns step the settled period scatters 1 %, so ``startup_settle`` measured the step.
      - medium
