@@ -50,6 +50,35 @@ def rails(tag, package):
     return nodes
 
 
+# five copies on the substrate networks find no operating point from zero, one copy does: its operating
+# point is every copy's nodeset, a start for Newton only
+SEED = """* split: one ideal-pin copy's operating point
+{header}
+.include {stdcell}
+{cells}
+.include {root}/spice/goltick.spice
+.include {root}/benches/package.spice
+.include {root}/benches/drive.spice
+.param vref=0.2
+
+vdrv VDRV 0 {{vdd}}
+vpd PDI 0 0
+ven ENI 0 0
+
+{copy}
+.ic v(xi.bias_ok)=0
+.options klu itl1=500 itl6=500
+.tran 1p 1p
+.control
+set num_threads=1
+run
+set filetype=ascii
+write split_seed.raw
+.endc
+.end
+"""
+
+
 def copy(tag, package, enable):
     lines = [f"* {tag}: " + ", ".join(f"{rail} {'package' if on else 'quiet'}" for rail, on in package.items())]
     pins = rails(tag, package)
@@ -76,18 +105,46 @@ def signals(tag, package):
     return names + [nodes[rail].lower() for rail in ("VDD", "VSS") if package[rail]]
 
 
-def deck():
+def includes():
     for path in BLOCKS + DRAWN:
         if not os.path.exists(os.path.join(ROOT, path)):
             raise m.MeasureError(f"{path} is missing; make substrate writes the drawn cells with their network")
+    return dict(header=HEADER.format(models=os.path.join(PDK, "libs.tech", "ngspice", "models"), vdd=VDD),
+                stdcell=os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"),
+                cells="\n".join(f".include {os.path.join(ROOT, path)}" for path in BLOCKS + DRAWN), root=ROOT)
+
+
+def seed():
+    _, tag, package, enable = CASES[0]
+    return SEED.format(copy=copy(tag, package, enable), **includes())
+
+
+def nodeset():
+    """The ideal copy's node voltages at its operating point, as a .nodeset for the five copies."""
+    with open(os.path.join(WORK, "split_seed.raw")) as fh:
+        lines = fh.read().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    head = lines.index("Variables:")
+    names = [lines[head + 1 + i].split()[1] for i in range(count)]
+    values = lines.index("Values:")
+    first = [float(lines[values + 1].split()[1])] + [float(lines[values + 1 + i]) for i in range(1, count)]
+    words = []
+    for name, volts in zip(names, first):
+        # device-internal nodes and the latch that .ic sets stay out
+        if not name.startswith("v(xi.") or "#" in name or name == "v(xi.bias_ok)":
+            continue
+        words += [f"v(x{tag}.{name[5:-1]})={volts:.6g}" for _, tag, _, _ in CASES]
+    if not words:
+        raise m.MeasureError("the seed operating point holds no node of the ideal copy")
+    return ".nodeset " + "\n+ ".join(" ".join(words[i:i + 8]) for i in range(0, len(words), 8))
+
+
+def deck(start):
     saves = [f"v({name})" for _, tag, package, _ in CASES for name in signals(tag, package)]
     with open(os.path.join(ROOT, "benches", "split.spice")) as fh:
         template = fh.read()
     return template.format(
-        header=HEADER.format(models=os.path.join(PDK, "libs.tech", "ngspice", "models"), vdd=VDD),
-        stdcell=os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice"),
-        cells="\n".join(f".include {os.path.join(ROOT, path)}" for path in BLOCKS + DRAWN),
-        root=ROOT, en2=f"{5 + EN_SHIFT_NS:.3f}", en2_end=f"{5.05 + EN_SHIFT_NS:.3f}",
+        **includes(), nodeset=start, en2=f"{5 + EN_SHIFT_NS:.3f}", en2_end=f"{5.05 + EN_SHIFT_NS:.3f}",
         copies="\n".join(copy(tag, package, enable) for _, tag, package, enable in CASES),
         ics=" ".join(f"v(x{tag}.bias_ok)=0" for _, tag, _, _ in CASES),
         saves=" ".join(saves), tstop=TSTOP_NS)
@@ -101,21 +158,29 @@ def spiceinit():
             fh.write(f"osdi {os.path.join(osdi, name)}\n")
 
 
-def simulate():
-    os.makedirs(WORK, exist_ok=True)
-    spiceinit()
-    path = os.path.join(WORK, "split.spice")
+def ngspice(name, text, what):
+    path = os.path.join(WORK, f"{name}.spice")
     with open(path, "w") as fh:
-        fh.write(deck())
-    log = os.path.join(WORK, "split.log")
+        fh.write(text)
+    log = os.path.join(WORK, f"{name}.log")
     with open(log, "w") as fh:
         rc = subprocess.call(["ngspice", "-b", path], cwd=WORK, stdout=fh, stderr=subprocess.STDOUT)
     if rc != 0:
-        raise m.MeasureError(f"ngspice failed (exit {rc}); see {log}")
+        raise m.MeasureError(f"ngspice failed {what} (exit {rc}); see {log}")
     with open(log) as fh:
         errors = [line for line in fh if line.lstrip().lower().startswith(("error", "fatal"))]
     if errors:
-        raise m.MeasureError(f"ngspice reported an error: {errors[0].strip()}; see {log}")
+        raise m.MeasureError(f"ngspice reported an error {what}: {errors[0].strip()}; see {log}")
+
+
+def simulate():
+    os.makedirs(WORK, exist_ok=True)
+    spiceinit()
+    raw = os.path.join(WORK, "split_seed.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    ngspice("split_seed", seed(), "at the seed operating point")
+    ngspice("split", deck(nodeset()), "in the split")
 
 
 def measure():

@@ -16,9 +16,9 @@ ven2 ENI2 0 pwl(0 0 {en2}n 0 {en2_end}n {{vdd}})
 
 {copies}
 .ic {ics}
+{nodeset}
 .save {saves}
-* 1 Gohm from every node to ground, as in bounce: the five copies' parked rings left gmin stepping singular
-.options klu itl1=500 itl6=500 rshunt=1e9
+.options klu itl1=500 itl6=500
 .tran 20p {tstop}n 0 20p
 .control
 set num_threads=1
