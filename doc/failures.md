@@ -137,6 +137,10 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   sparse solver.
 - **stab found no operating point at ss -40 C** once VREF had its filter (clean-clone run of f5f973c); the
   transient fallback gave no crossover. Fix: 1 Gohm from every node to ground, 91.7 deg then (bench run).
+- **Many-copy decks found no operating point on the substrate networks.** lsweep's four copies (bench run on
+  e9169ce) and split's five (make split on 3417325, also with 1 Gohm shunts) failed gmin stepping, source
+  stepping and the transient fallback; one copy converged. Fix: each first solves one ideal copy and gives its
+  node voltages to every copy as a .nodeset, a start for Newton only; split then needs no shunts.
 - **pdpulse stalled after its 0.2 ns PD pulse** ('timestep too small' at the pulse's PD node, 80 ns after it, at
   tt 1.08 V with at most 10 ns a step; at tt 1.32 V near BIAS_OK's rise with 2 ns). Fix: at most 1 ns a step.
 - **startup stalled at the bias's start at ff -40 C** ('timestep too small' at xpvdd.mid, 91 ns) once its
