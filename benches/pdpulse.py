@@ -74,7 +74,7 @@ def main():
         t_ok_all.append(t_long[k])
         t_final = t_end
         if k != 0:
-            pd_rise = m.crossings(t, d[pd], half, True)
+            pd_rise = m.crossings(t, d[pd], half, True, t_from=pd_fall[0])
             if not pd_rise:
                 raise m.MeasureError(f"copy {k}: the PD pulse never reached the PD port's half swing")
             if ok_rise > pd_rise[0]:
@@ -96,7 +96,9 @@ def main():
     residual = []
     for w, k in WIDTHS:
         pd, ok, pb, ir, nb, nr, tn, swn, swp = copies[k]
-        pd_rise = m.crossings(t, d[pd], half, True)[0]
+        # the pulse's SLEEP, after the long PD; the request latch settles from the operating point in the first ns
+        pd_rise = first_after(m.crossings(t, d[pd], half, True), m.crossings(t, d[pd], half, False)[0],
+                              f"copy {k}: the pulse's PD")
         pd_fall = first_after(m.crossings(t, d[pd], half, False), pd_rise, f"copy {k}: PD's pulse end")
         ok_fall = [x for x in m.crossings(t, d[ok], half, False) if x > pd_rise - 1e-9]
         if ok_fall and ok_fall[0] < pd_fall + 100e-9:

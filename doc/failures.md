@@ -130,7 +130,10 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   on it. The bench drove the pin's pulse straight into the bias blocks, which the IP never does: the gate
   holds a PD edge of any width as a request, and SLEEP stays high until BIAS_OK falls. Fix: each pulsed copy
   takes its PD through the gate's own request path (the same kit latch, OR and SLEEP cells, the ring parked);
-  ss -40 C then met every pdpulse row at both supplies (bench run).
+  ss -40 C then met every pdpulse row at both supplies (bench run). The clean-clone run of 577baa8 then failed
+  pdpulse's post at tt and ff -40 C 1.08 V: the request latch settles from the operating point in the first ns,
+  and the script took that first SLEEP edge for the pulse. Fix: the pulse is the first SLEEP rise after the long
+  PD's fall; the same run's data then met every row at every corner.
 - **startup stalled at tt 0.13 us into the bias's start** on the drawn ring with gear and KLU (clean-clone run
   of f5f973c). A copy with gear and the sparse solver ran through (drift 0.486 %), as did one with 1 Gohm
   shunts (drift 0.80 %: the shunts' nA through the filter resistors moved the drift). Fix: gear with the
