@@ -38,11 +38,12 @@ xr PBIAS NBIAS 0 PD 0 CLK GCLK VDD 0 VDD 0 goltick_ring
 xb PBIAS NBIAS 0 VDD 0 VDD 0 goltick_balance
 .ends pdcopy
 
-* copies 1 to 4: the long pd, then one pulse each
-vpd1 PDI1 0 dc 0 pwl(0 {vdd} {tpd} {vdd} {tpd+20p} 0 {tpulse} 0 {tpulse+20p} {vdd} {tpulse+20p+0.2n} {vdd} {tpulse+40p+0.2n} 0)
-vpd2 PDI2 0 dc 0 pwl(0 {vdd} {tpd} {vdd} {tpd+20p} 0 {tpulse} 0 {tpulse+20p} {vdd} {tpulse+20p+1n} {vdd} {tpulse+40p+1n} 0)
-vpd3 PDI3 0 dc 0 pwl(0 {vdd} {tpd} {vdd} {tpd+20p} 0 {tpulse} 0 {tpulse+20p} {vdd} {tpulse+20p+5n} {vdd} {tpulse+40p+5n} 0)
-vpd4 PDI4 0 dc 0 pwl(0 {vdd} {tpd} {vdd} {tpd+20p} 0 {tpulse} 0 {tpulse+20p} {vdd} {tpulse+20p+20n} {vdd} {tpulse+40p+20n} 0)
+* copies 1 to 4: the long pd, then one pulse each; powered down at the running point of copy 0, where their
+* request latches, with PD low, would hold either state
+vpd1 PDI1 0 dc {vdd} pwl(0 {vdd} {tpd} {vdd} {tpd+20p} 0 {tpulse} 0 {tpulse+20p} {vdd} {tpulse+20p+0.2n} {vdd} {tpulse+40p+0.2n} 0)
+vpd2 PDI2 0 dc {vdd} pwl(0 {vdd} {tpd} {vdd} {tpd+20p} 0 {tpulse} 0 {tpulse+20p} {vdd} {tpulse+20p+1n} {vdd} {tpulse+40p+1n} 0)
+vpd3 PDI3 0 dc {vdd} pwl(0 {vdd} {tpd} {vdd} {tpd+20p} 0 {tpulse} 0 {tpulse+20p} {vdd} {tpulse+20p+5n} {vdd} {tpulse+40p+5n} 0)
+vpd4 PDI4 0 dc {vdd} pwl(0 {vdd} {tpd} {vdd} {tpd+20p} 0 {tpulse} 0 {tpulse+20p} {vdd} {tpulse+20p+20n} {vdd} {tpulse+40p+20n} 0)
 x1 VDD VREFB PDI1 PBIAS1 IREF1 NBIAS1 OK1 pdcopy
 x2 VDD VREFB PDI2 PBIAS2 IREF2 NBIAS2 OK2 pdcopy
 x3 VDD VREFB PDI3 PBIAS3 IREF3 NBIAS3 OK3 pdcopy

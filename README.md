@@ -105,70 +105,71 @@ floor, the period scatter of a settled clock in the same deck, held to a tenth o
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 16acbe8 (2026-12-25, 8 cores, empty
-HOME), read from its sign-off report and each bench run's printed figures. Every figure of goltick.toml is on the
-schematic, as it does not use the drawn layouts yet. goltick.toml ended in SIGNOFF FAIL in that run only because
-signoff/pending still listed rows that now pass (the powerup, pdpulse, bias and filter rows); the pending list
-was then set to what failed, with no change to a circuit or bench. ring.toml and buffer.toml sign off.
+The figures below come from the clean-clone run of `.ci/run` on commit 577baa8 (2026-12-25, 8 cores, empty
+HOME), read from its sign-off report. Every whole-circuit row ran on the extracted ring and buffer, with the other
+blocks on their schematics. That run's pdpulse post script took the request latch settling from its operating
+point for the pulse, and at tt and ff -40 C 1.08 V its running point had fallen back to ngspice's transient
+operating point; the pdpulse figures below come from the same run's data at the other eight points, read by the
+repaired script, and from bench runs of the repaired deck at those two. ring.toml and buffer.toml signed off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| freq_typ | 460 to 540 MHz | 483.4 MHz | tt | met |
-| freq_typ_mismatch | 460 to 540 MHz | 478.2 to 493.8 MHz over nine samples | tt | sample 10 found no operating point; pending |
-| freq_corners | 350 to 650 MHz | 369.2 MHz (ss_hot 1.08 V), 587.1 MHz | every corner, both supplies | met |
-| wake_cycle10 | at most 2 % | 0.18 % | ss_cold 1.32 V | met |
-| bounce_2nh | at most 20 ps | 3.29 ps | ss_cold 1.08 V | met in eight runs; tt 1.08 V and ff_cold 1.08 V found no operating point; pending |
-| power_run | at most 800 uW | 589.1 uW | tt | met |
-| pd_current | at most 2 uA | 0.755 uA | ff_hot | met |
+| freq_typ | 460 to 540 MHz | 481.2 MHz | tt | met |
+| freq_typ_mismatch | 460 to 540 MHz | 465.8 to 495.0 MHz over ten samples | tt | met |
+| freq_corners | 350 to 650 MHz | 380.0 MHz (ss_cold 1.08 V), 564.3 MHz (ff_cold 1.08 V) | every corner, both supplies | met |
+| wake_cycle10 | at most 2 % | 0.118 % | ff_cold 1.08 V | met |
+| wake_bias_lag | at most 0.5 % | 0.301 % | ff_cold 1.32 V | met |
+| bounce_2nh | at most 20 ps | 1.35 ps | ss_cold 1.08 V | met |
+| bounce_lag | at most 5 ps | 6.43 ps | ff_cold 1.32 V | missed in one of ten runs; pending |
+| bounce_fstep | at most 20 ps | 6.70 ps | tt, VREF 0.056 V | met |
+| rail_bounce | at most 60 mV | 23.0 mV | ff_cold 1.32 V | met |
+| power_run | at most 800 uW | 584.6 uW | tt | met |
+| pd_current | at most 2 uA | 0.767 uA | ff_hot | met |
 | stab_pm | at least 60 deg | 72.7 deg | ff_hot | met |
-| startup_settle | at most 2 % | 0.104 % | ff_cold | met at four corners; ss_cold stalled; pending |
-| stop_pulse, pd_stop_pulse | at least 90 % | 95.99 %, 96.56 % | ss_cold 1.32 V, ff_cold | met |
-| pd_out_low | at most 2 periods | 1.69 | ff_cold | met |
-| powerup rows | as in signoff/goltick.toml | 0.106 % from the tenth cycle | ff_cold | met |
-| pdpulse, bias and filter rows | as in signoff/goltick.toml | BIAS_OK 1.28 to 2.98 us after PD | every corner, both supplies | met |
-| pdn_tie_isolation | at least 10 dB | 31.0 dB | ff_hot | met |
-| pdn_rails_q | at most 2 | 1.38 | ff_hot | met |
-| rail_bounce | at most 60 mV | 18.0 mV | ff_cold 1.32 V | met |
-| wake_bias_lag | at most 0.5 % | 1.28 % | ss_cold 1.32 V | missed in six of ten runs; pending |
-| bounce_lag | at most 5 ps | 24.1 ps | ss_cold 1.32 V | missed; pending |
-| tiefault_forward | at most 400 mV | none | every corner | no operating point with a tie pin open; pending |
+| startup_settle, startup_drift | at most 2 %, 0.5 % | 0.092 %, 0.486 % | ff_cold, tt | met |
+| stop_pulse, pd_stop_pulse | at least 90 % | 93.4 %, 95.3 % | ss_cold 1.32 V, ff_cold | met |
+| pd_out_low | at most 2 periods | 1.80 | ss_hot | met |
+| powerup rows | as in signoff/goltick.toml | 0.125 % from the tenth cycle | ff_cold | met |
+| pd_restart rows | as in signoff/goltick.toml | 2.02 us to BIAS_OK, 0.060 % | tt | met |
+| pdpulse, bias and filter rows | as in signoff/goltick.toml | BIAS_OK 1.28 to 2.98 us; rerun share at least 0.983; bypass step 13.1 uV; filter gap 0.149 mV; corner 82.6 kHz; gm/I 7.79 /V | every corner, both supplies | met |
+| pdn_rails_q, pdn_rails_f | at most 2, 360 MHz | 1.38, 323.6 MHz | ff_hot, ff_cold | met |
+| pdn_tie_isolation | at least 10 dB | 14.5 dB | ff_hot | met |
+| tiefault_forward | at most 400 mV | 411 mV (ss_cold), no operating point at tt and ss_hot | every corner | pending |
+| model_period | at most 3 % | 1.07 % | ss_cold | met |
+| phase_noise_1mhz (stretch) | at most -90 dBc/Hz | -94.3 dBc/Hz, an estimate | ff_hot | met |
+| tie_gain_10nh (stretch) | at least 3 dB | not read: both disturbances within ten floors | tt | pending |
+| gate_tb_failures, gate_reset_unknowns | 0 | 0 of 664 checks, 0 unknowns | logic | met |
+| gate_slack, gate_violations | at least 0 ns, 0 | 0.088 ns (slow corner at 500 MHz), 0 | flow | met |
 
-The bias blocks and the ring sit on local ties behind 5 kohm (failure notes, the ties' ringing): bounce_2nh went
-from 32.5 ps to 3.3 ps at ss -40 C 1.08 V and startup_settle from 2.70 % to 0.10 % at ff -40 C against the
-clean-clone run of 76369a3. What is left of wake_bias_lag and bounce_lag is the ring's start kick on the
-filtered bias. The runs without a figure found no operating point or stalled; the failure notes keep what was
-tried.
+The frequency at tt, 1.2 V, on the wake bench: 481.8 MHz with the extracted ring and buffer, 429.2 MHz with
+their schematics (bench runs of e8c74da, before the balance and the VREF filter; the schematic's MOS take the
+kit's pre_layout = 1, failure notes, Layout).
 
-The drawn cells pass their own configurations in the same run: ring.toml signs off (zero DRC errors, LVS match,
-the planted fault caught; 469 to 608 MHz on ideal bias over its corners, 582 MHz at tt, with the schematic's
-present widths), and so does buffer.toml (edge 93.3 ps at ss against 100 ps). The ring alone on ideal 50 uA bias
-at tt runs at 582 MHz extracted (4.0 to 4.7 fF of wire a node). With wider inverters (3.42/1.71 um) the
-extracted ring runs at 477.1 MHz and its schematic with that wire at 339.3 MHz, mostly from the kit's pre_layout
-switch (failure notes, Layout); those widths wait for goltick.toml to take the layout.
+The crossed corners (`signoff run corners/crossed.toml` on 5c6a4cf's circuit, 2026-12-25) signed off: phase
+margin at least 76.8 deg, rails Q at most 1.37, 468.4 to 514.0 MHz, wake error at most 0.075 %, narrowest stop
+pulse 95.2 %.
 
-The crossed corners (corners/crossed.toml, run once on 2026-12-25 before the local ties and the gate's delay
-cell) signed off: phase margin at least 76.6 deg, rails Q at most 1.38, 460.7 to 527.6 MHz, wake error at most
-0.15 %, narrowest stop pulse 96.8 %.
-
-CPU time: `/usr/bin/time` of that run's `make test` reads 202 CPU-minutes and 32 minutes on 8 cores, against the
-budget of 180 CPU-minutes and 30 minutes (pending: cpu_budget; 324 and 67.5 in the run of 76369a3). Each bench's
-minutes in that run, from each run's start and end (`python3 scripts/bench_times.py build/signoff/goltick`),
-with a helper's two simulations sharing the machine; the runs that found no operating point stopped early:
+CPU time: `/usr/bin/time` of that run's `make test` reads 261 CPU-minutes and 40.1 minutes on 8 cores, against
+the budget of 180 CPU-minutes and 30 minutes (pending: cpu_budget). Each bench's minutes in that run, from each
+run's start and end (`python3 scripts/bench_times.py build/signoff/goltick`), with the runs sharing the machine:
 
 | Bench | Runs | Longest run, min | All runs, min |
 |---|---|---|---|
-| bounce | 14 | 5.2 | 48.2 |
-| lsweep | 1 | 7.7 | 7.7 |
+| bounce | 14 | 6.1 | 56.4 |
+| gate_flow | 1 | 2.8 | 2.8 |
+| gate_tb | 1 | 0.1 | 0.1 |
+| lsweep | 1 | 6.2 | 6.2 |
+| model | 5 | 1.3 | 5.6 |
 | pd | 1 | 1.1 | 1.1 |
-| pdn | 5 | 1.6 | 5.8 |
-| pdpulse | 10 | 3.7 | 31.4 |
-| pdstop | 5 | 2.5 | 11.8 |
-| powerup | 5 | 7.8 | 35.8 |
-| stab | 5 | 0.1 | 0.2 |
-| startup | 6 | 8.3 | 38.2 |
-| tiefault | 5 | 0.7 | 2.7 |
-| wake | 21 | 4.0 | 56.8 |
-| all | 78 | 8.3 | 239.6 |
+| pdn | 5 | 1.3 | 5.0 |
+| pdpulse | 10 | 3.7 | 31.6 |
+| pdstop | 5 | 2.1 | 9.8 |
+| powerup | 5 | 12.6 | 52.2 |
+| stab | 5 | 0.0 | 0.1 |
+| startup | 6 | 9.3 | 44.1 |
+| tiefault | 5 | 4.5 | 15.6 |
+| wake | 21 | 3.9 | 56.6 |
+| all | 85 | 12.6 | 287.2 |
 
 ## Records
 

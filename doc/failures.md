@@ -133,7 +133,12 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   ss -40 C then met every pdpulse row at both supplies (bench run). The clean-clone run of 577baa8 then failed
   pdpulse's post at tt and ff -40 C 1.08 V: the request latch settles from the operating point in the first ns,
   and the script took that first SLEEP edge for the pulse. Fix: the pulse is the first SLEEP rise after the long
-  PD's fall; the same run's data then met every row at every corner.
+  PD's fall; the same run's data then met every row at every corner but the two below.
+- **pdpulse's running point fell back to the transient operating point at tt and ff -40 C 1.08 V** (clean-clone
+  run of 577baa8): copies 1 to 4's request latches hold either state with PD low (singular at the latch's inner
+  node), and the fallback left copy 0's BIAS_OK low, so its gm/I and filter corner were read off a dead bias.
+  Nodesets on the latches did not help at tt. Fix: copies 1 to 4 sit powered down (PD high, the latch
+  transparent) at copy 0's running point; both runs then met every row (bench runs).
 - **startup stalled at tt 0.13 us into the bias's start** on the drawn ring with gear and KLU (clean-clone run
   of f5f973c). A copy with gear and the sparse solver ran through (drift 0.486 %), as did one with 1 Gohm
   shunts (drift 0.80 %: the shunts' nA through the filter resistors moved the drift). Fix: gear with the
