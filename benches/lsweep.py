@@ -5,7 +5,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -182,39 +181,13 @@ def with_substrate(work):
     return cells
 
 
-def ngspice(deck, log, what):
-    with open(log, "w") as fh:
-        rc = subprocess.call(["ngspice", "-b", deck], cwd=os.path.dirname(deck), stdout=fh, stderr=subprocess.STDOUT)
-    if rc != 0:
-        raise m.MeasureError(f"ngspice failed {what} (exit {rc}); see {log}")
-    with open(log) as fh:
-        errors = [line for line in fh if line.lstrip().lower().startswith(("error", "fatal"))]
-    if errors:
-        raise m.MeasureError(f"ngspice reported an error {what}: {errors[0].strip()}; see {log}")
-
-
 def nodeset(work, cells):
     """The ideal copy's node voltages at its operating point, as a .nodeset for the four copies."""
     deck = os.path.join(work, "lsweep_seed.spice")
     with open(deck, "w") as fh:
         fh.write(SEED.format(header=os.environ["SIGNOFF_HEADER"], cells=cells, root=ROOT))
-    ngspice(deck, os.path.join(work, "lsweep_seed.log"), "at the seed operating point")
-    with open(os.path.join(work, "lsweep_seed.raw")) as fh:
-        lines = fh.read().splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-    head = lines.index("Variables:")
-    names = [lines[head + 1 + i].split()[1] for i in range(count)]
-    values = lines.index("Values:")
-    first = [float(lines[values + 1].split()[1])] + [float(lines[values + 1 + i]) for i in range(1, count)]
-    words = []
-    for name, volts in zip(names, first):
-        # device-internal nodes and the latch that .ic sets stay out
-        if not name.startswith("v(xi.") or "#" in name or name == "v(xi.bias_ok)":
-            continue
-        words += [f"v(x{tag}.{name[5:-1]})={volts:.6g}" for tag in "ijst"]
-    if not words:
-        raise m.MeasureError("the seed operating point holds no node of the ideal copy")
-    return ".nodeset " + "\n+ ".join(" ".join(words[i:i + 8]) for i in range(0, len(words), 8))
+    m.run_ngspice(deck, os.path.join(work, "lsweep_seed.log"), "at the seed operating point")
+    return m.seed_nodeset(os.path.join(work, "lsweep_seed.raw"), "ijst")
 
 
 def one(lnh, vdd, work, cells, start):
@@ -222,7 +195,7 @@ def one(lnh, vdd, work, cells, start):
     with open(deck, "w") as fh:
         fh.write(DECK.format(lnh=lnh, header=os.environ["SIGNOFF_HEADER"], cells=cells, nodeset=start,
                              root=ROOT, en2=5 + EN_SHIFT_NS, en2_end=5.05 + EN_SHIFT_NS))
-    ngspice(deck, os.path.join(work, f"lsweep_{lnh}nh.log"), f"at {lnh} nH")
+    m.run_ngspice(deck, os.path.join(work, f"lsweep_{lnh}nh.log"), f"at {lnh} nH")
     return measure_point(lnh, vdd, work)
 
 

@@ -5,6 +5,7 @@ figure it did not measure (a missing figure fails its row in sign-off).
 """
 import math
 import os
+import subprocess
 import sys
 
 
@@ -141,6 +142,47 @@ def run(main):
     except MeasureError as exc:
         print(f"measure error: {exc}")
         sys.exit(1)
+
+
+def run_ngspice(deck, log, what, also=()):
+    """ngspice -b on a deck in its own folder. Returns the log's lines; a non-zero exit, or a line that starts
+    with 'error' or 'fatal' or holds a word of `also`, raises MeasureError naming `what`."""
+    with open(log, "w") as fh:
+        rc = subprocess.call(["ngspice", "-b", deck], cwd=os.path.dirname(deck), stdout=fh, stderr=subprocess.STDOUT)
+    if rc != 0:
+        raise MeasureError(f"ngspice failed {what} (exit {rc}); see {log}")
+    with open(log) as fh:
+        lines = fh.read().splitlines()
+    errors = [x for x in lines
+              if x.lstrip().lower().startswith(("error", "fatal")) or any(word in x.lower() for word in also)]
+    if errors:
+        raise MeasureError(f"ngspice reported an error {what}: {errors[0].strip()}; see {log}")
+    return lines
+
+
+def seed_nodeset(raw, tags, seed="i", held=("bias_ok",)):
+    """A .nodeset giving every copy x<tag> the node voltages of copy x<seed> at its operating point, read from an
+    ascii raw file; device-internal nodes and the nodes in `held`, which .ic sets, stay out."""
+    try:
+        with open(raw) as fh:
+            lines = fh.read().splitlines()
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        head = lines.index("Variables:")
+        names = [lines[head + 1 + i].split()[1] for i in range(count)]
+        values = lines.index("Values:")
+        first = [float(lines[values + 1].split()[1])] + [float(lines[values + 1 + i]) for i in range(1, count)]
+    except (OSError, StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{raw}: not an ascii raw file with one point ({error})") from None
+    prefix = f"v(x{seed}."
+    skip = {f"{prefix}{name})" for name in held}
+    words = []
+    for name, volts in zip(names, first):
+        if not name.startswith(prefix) or "#" in name or name in skip:
+            continue
+        words += [f"v(x{tag}.{name[len(prefix):-1]})={volts:.6g}" for tag in tags]
+    if not words:
+        raise MeasureError(f"{raw}: the seed operating point holds no node of copy x{seed}")
+    return ".nodeset " + "\n+ ".join(" ".join(words[i:i + 8]) for i in range(0, len(words), 8))
 
 
 def clock_figures(t, clk, out, vdd, t_start, t_stop, window=(30, 45), settle=(10, 20)):

@@ -5,7 +5,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -36,17 +35,7 @@ def run_deck(name, work, **fields):
     deck = os.path.join(work, f"model_{name}.spice")
     with open(deck, "w") as fh:
         fh.write(text)
-    log = os.path.join(work, f"model_{name}.log")
-    with open(log, "w") as fh:
-        rc = subprocess.call(["ngspice", "-b", deck], cwd=work, stdout=fh, stderr=subprocess.STDOUT)
-    with open(log) as fh:
-        lines = fh.read().splitlines()
-    if rc != 0:
-        raise m.MeasureError(f"ngspice failed on the {name} deck (exit {rc}); see {log}")
-    errors = [x for x in lines if x.lstrip().lower().startswith(("error", "fatal")) or "aborted" in x.lower()]
-    if errors:
-        raise m.MeasureError(f"ngspice reported an error in the {name} deck: {errors[0].strip()}; see {log}")
-    return lines
+    return m.run_ngspice(deck, os.path.join(work, f"model_{name}.log"), f"on the {name} deck", also=("aborted",))
 
 
 def printed(lines, names):

@@ -1,7 +1,6 @@
 """make split: the IP's period disturbance on 2 nH pins, split into its source-supply and bulk-coupled shares."""
 import os
 import resource
-import subprocess
 import sys
 import time
 
@@ -121,22 +120,7 @@ def seed():
 
 def nodeset():
     """The ideal copy's node voltages at its operating point, as a .nodeset for the five copies."""
-    with open(os.path.join(WORK, "split_seed.raw")) as fh:
-        lines = fh.read().splitlines()
-    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-    head = lines.index("Variables:")
-    names = [lines[head + 1 + i].split()[1] for i in range(count)]
-    values = lines.index("Values:")
-    first = [float(lines[values + 1].split()[1])] + [float(lines[values + 1 + i]) for i in range(1, count)]
-    words = []
-    for name, volts in zip(names, first):
-        # device-internal nodes and the latch that .ic sets stay out
-        if not name.startswith("v(xi.") or "#" in name or name == "v(xi.bias_ok)":
-            continue
-        words += [f"v(x{tag}.{name[5:-1]})={volts:.6g}" for _, tag, _, _ in CASES]
-    if not words:
-        raise m.MeasureError("the seed operating point holds no node of the ideal copy")
-    return ".nodeset " + "\n+ ".join(" ".join(words[i:i + 8]) for i in range(0, len(words), 8))
+    return m.seed_nodeset(os.path.join(WORK, "split_seed.raw"), [tag for _, tag, _, _ in CASES])
 
 
 def deck(start):
@@ -162,15 +146,7 @@ def ngspice(name, text, what):
     path = os.path.join(WORK, f"{name}.spice")
     with open(path, "w") as fh:
         fh.write(text)
-    log = os.path.join(WORK, f"{name}.log")
-    with open(log, "w") as fh:
-        rc = subprocess.call(["ngspice", "-b", path], cwd=WORK, stdout=fh, stderr=subprocess.STDOUT)
-    if rc != 0:
-        raise m.MeasureError(f"ngspice failed {what} (exit {rc}); see {log}")
-    with open(log) as fh:
-        errors = [line for line in fh if line.lstrip().lower().startswith(("error", "fatal"))]
-    if errors:
-        raise m.MeasureError(f"ngspice reported an error {what}: {errors[0].strip()}; see {log}")
+    m.run_ngspice(path, os.path.join(WORK, f"{name}.log"), what)
 
 
 def simulate():

@@ -180,3 +180,26 @@ def test_high_widths_known_pulses_and_open_end():
     assert m.high_widths(t, v, 0.5, open_end=2.0) == pytest.approx([2.0])
     with pytest.raises(m.MeasureError, match="never fell"):
         m.high_widths(t, v, 0.5)
+
+
+def test_seed_nodeset_copies_the_seed_nodes_only():
+    text = m.seed_nodeset(os.path.join(CASES, "seed.raw"), "ij")
+    assert text == ".nodeset v(xi.a)=0.5 v(xj.a)=0.5"
+
+
+def test_seed_nodeset_rejects_garbled_and_empty_files():
+    with pytest.raises(m.MeasureError):
+        m.seed_nodeset(os.path.join(CASES, "garbled.dat"), "ij")
+    with pytest.raises(m.MeasureError):
+        m.seed_nodeset(os.path.join(CASES, "seed.raw"), "ij", seed="q")
+
+
+def test_run_ngspice_returns_the_log_and_fails_on_errors(tmp_path):
+    good = tmp_path / "good.spice"
+    good.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n")
+    lines = m.run_ngspice(str(good), str(tmp_path / "good.log"), "on the good deck")
+    assert any(x.split() == ["a", "1.000000e+00"] for x in lines)
+    bad = tmp_path / "bad.spice"
+    bad.write_text("* bad\nv1 a 0 1\nr1 a 0 1k\nxq a 0 nosuchcell\n.op\n.end\n")
+    with pytest.raises(m.MeasureError):
+        m.run_ngspice(str(bad), str(tmp_path / "bad.log"), "on the bad deck")
