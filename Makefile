@@ -1,4 +1,4 @@
-# Goltick make targets; the sign-off tool `signoff` must be on PATH, and only SIGNOFF PASS is signed off.
+# signoff must be on PATH; only SIGNOFF PASS signs off
 
 CONFIG   := signoff/goltick.toml
 JOBS     ?= $(shell nproc)

@@ -39,9 +39,27 @@ clb BOUT 0 200f
 * 1 nA a volt offsets the filtered bias by about 40 uV, the same in both copies
 .options klu itl1=500 itl6=500 rshunt=1e9
 .tran 20p 145n
+.csparam vhalf={vdd/2}
 .control
 set num_threads=1
+* run length: in 10 ns chunks from 85 ns until both rings have made 48 edges, three past the last cycle the post
+* script reads, else to 145 ns for 350 MHz; a chunk's search that finds no 48th edge fails by design (may_fail)
+let tnext = 85n
+stop when time > $&tnext
 run
+repeat 6
+  let edge_a = 0
+  let edge_b = 0
+  meas tran edge_a when v(xa.clk)=$&vhalf rise=48
+  meas tran edge_b when v(xb.clk)=$&vhalf rise=48
+  if edge_a > 0 & edge_b > 0
+    break
+  end
+  delete all
+  let tnext = tnext + 10n
+  stop when time > $&tnext
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

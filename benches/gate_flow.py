@@ -10,8 +10,7 @@ FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 THREADS = 2
 PLATFORM_LIB = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "lib")
-# The ring is the clock: at the slow corner it runs at most about 425 MHz (freq_corners at ss, 1.32 V), so the slow
-# Liberty is timed at 500 MHz; the fast one at 650 MHz, the top of the frequency window.
+# slow liberty timed at 500 MHz, above the ring's 425 MHz at ss 1.32 V; fast at 650 MHz, the top of the window
 CORNER_PERIOD_NS = {"slow": 2.0, "fast": 1.538}
 CORNER_LIBS = {
     "slow": ["sg13g2_stdcell_slow_1p08V_125C.lib", "goltick_gate_delay_slow.lib"],

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 
-GM_OVER_I = 8.0         # the current-setting devices' gm/I bound (design review R7), 1/V
+GM_OVER_I = 8.0         # the current-setting devices' gm/I bound, 1/V
 
 
 class MeasureError(Exception):

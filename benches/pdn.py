@@ -1,10 +1,4 @@
-"""Figures of the pdn bench from the AC runs that benches/pdn.spice wrote (pdn_<mode>_<L>.dat).
-
-For each impedance mode (rails, ties) and package inductance: the peak |Z| (ohm), its frequency (MHz) and its Q,
-the peak frequency over the width where |Z| stays above peak / sqrt(2). A peak at either end of the sweep, or a
-width that runs off the sweep, is an error, not a figure. For each tie (sub, well) at 2 and 10 nH: the isolation,
-20 log10(|V(source)| / |V(tie)|) at 500 MHz for a current driven into the source, and the smallest of the four.
-"""
+"""Figures of the pdn bench from its AC runs."""
 import itertools
 import math
 import os

@@ -1,14 +1,5 @@
 * pdn: the rails' impedance against the package, and the ties' isolation from the sources
-*
-* The whole IP on its four package pins, one AC injection at a time into the on-chip nodes:
-*   rails   1 A between the VDD and VSS pads, read as V(VDD) - V(VSS)
-*   ties    0.5 A from VNW into VDD and 0.5 A from VSUB into VSS, read per ampere as the sources against the ties
-*   sub     1 A from the board ground into VSS, at 500 MHz; VSUB read against VSS
-*   well    1 A from the board ground into VDD, at 500 MHz; VNW read against VDD
-* The rails and ties modes are taken powered down (PD high); the isolation both powered down and with the bias
-* on and the ring parked (PD low, EN low).
-* The ties' mode has no row: without a path from the ties to the sources nothing on chip can damp it, so its
-* Q is printed for the record only.
+* the ties' mode has no limit because nothing on chip can damp it, so its Q is printed for the record
 .include spice/goltick.spice
 .include benches/package.spice
 .param lpin=2n rails=1 ties=0 sub=0 well=0
@@ -28,6 +19,8 @@ ven ENI 0 0
 xen ENI EN VDRV goltick_logic
 xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
 cload CLK_OUT 0 200f
+
+* ac injections, one mode at a time
 irails VSS VDD dc 0 ac {rails}
 itie1 VNW VDD dc 0 ac {0.5*ties}
 itie2 VSUB VSS dc 0 ac {0.5*ties}

@@ -1,5 +1,4 @@
-"""Figures of the pdpulse bench from pdpulse.dat: BIAS_OK's fall and rerun after each PD pulse, against the
-delay after a long PD, the timer's reset, the filtered nodes at BIAS_OK, and the bias blocks' PD current."""
+"""Figures of the pdpulse bench from pdpulse.dat."""
 import os
 import measure as m
 

@@ -1,5 +1,5 @@
-* pdpulse: pd pulses of 0.2, 1, 5 and 20 ns into the bias blocks through the gate's request path, each copy loaded
-* by a parked ring and its balance
+* pdpulse: pd pulses of 0.2 to 20 ns into the bias blocks through the gate's request path
+* each copy loaded by a parked ring and its balance
 .param tpd=0.2u tpulse=5.5u
 * the trapezoidal rule stopped with "timestep too small" as the bias started at ss -40 C, gear alone
 * at a bypass opening at ff 95 C 1.32 V; with five copies the default solver found no operating
@@ -48,6 +48,31 @@ x1 VDD VREFB PDI1 PBIAS1 IREF1 NBIAS1 OK1 pdcopy
 x2 VDD VREFB PDI2 PBIAS2 IREF2 NBIAS2 OK2 pdcopy
 x3 VDD VREFB PDI3 PBIAS3 IREF3 NBIAS3 OK3 pdcopy
 x4 VDD VREFB PDI4 PBIAS4 IREF4 NBIAS4 OK4 pdcopy
+
+* step limit: about 1 ns a step for 500 ns from each PD edge, while a copy's bias starts (its start-up latch X
+* low), while its timer nears the trip (T above 0.55 VDD, BIAS_OK low) and while its bypass opens (BIAS_OK high,
+* SWP short of VDD); the step is free up to 10 ns elsewhere. A 33 MHz sine on a capacitor sets the step through its truncation error, as a
+* breakpoint would restart the step small.
+bbusy0 BUSY0 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(xm0.x)) / {0.1*vdd})),
++ min(max(0, min(1, (v(xm0.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK0)) / {0.1*vdd})))),
++ min(max(0, min(1, (v(OK0) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(xm0.swp)) / 0.05))))
+bbusy1 BUSY1 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x1.xm.x)) / {0.1*vdd})),
++ min(max(0, min(1, (v(x1.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK1)) / {0.1*vdd})))),
++ min(max(0, min(1, (v(OK1) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(x1.xm.swp)) / 0.05))))
+bbusy2 BUSY2 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x2.xm.x)) / {0.1*vdd})),
++ min(max(0, min(1, (v(x2.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK2)) / {0.1*vdd})))),
++ min(max(0, min(1, (v(OK2) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(x2.xm.swp)) / 0.05))))
+bbusy3 BUSY3 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x3.xm.x)) / {0.1*vdd})),
++ min(max(0, min(1, (v(x3.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK3)) / {0.1*vdd})))),
++ min(max(0, min(1, (v(OK3) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(x3.xm.swp)) / 0.05))))
+bbusy4 BUSY4 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x4.xm.x)) / {0.1*vdd})),
++ min(max(0, min(1, (v(x4.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK4)) / {0.1*vdd})))),
++ min(max(0, min(1, (v(OK4) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(x4.xm.swp)) / 0.05))))
+bpulses PULSES 0 v = max(min(max(0, min(1, (time - {tpd - 10n}) / 1n)), max(0, min(1, ({tpd + 500n} - time) / 1n))),
++ min(max(0, min(1, (time - {tpulse - 10n}) / 1n)), max(0, min(1, ({tpulse + 500n} - time) / 1n))))
+bctl CTL 0 v = max(max(max(max(max(v(BUSY0), v(BUSY1)), v(BUSY2)), v(BUSY3)), v(BUSY4)), v(PULSES))
+bslow SLOW 0 v = v(CTL) * sin(6.283185 * 33e6 * time)
+cslow SLOW 0 1p
 
 .save i(vmir0) i(vvti0) v(xm0.x) v(PD0) v(OK0) v(PBIAS0) v(IREF0) v(NBIAS0) v(xm0.nbr) v(xm0.t) v(xm0.swn) v(xm0.swp)
 .save v(x1.PD) v(OK1) v(PBIAS1) v(IREF1) v(NBIAS1) v(x1.xm.nbr) v(x1.xm.t) v(x1.xm.swn) v(x1.xm.swp)
@@ -99,8 +124,9 @@ alter @vpd1[dc] = vd
 alter @vpd2[dc] = vd
 alter @vpd3[dc] = vd
 alter @vpd4[dc] = vd
-* at most 1 ns a step: 10 ns and 2 ns stalled the solver after the 0.2 ns pulse at tt
-tran 1n 12u 0 1n
+* at most 10 ns a step, about 1 ns in the busy spans: 10 ns and 2 ns throughout stalled the solver after the
+* 0.2 ns pulse at tt
+tran 1n 12u 0 10n
 wrdata pdpulse.dat i(vmir0) i(vvti0) v(xm0.x) v(PD0) v(OK0) v(PBIAS0) v(IREF0) v(NBIAS0) v(xm0.nbr) v(xm0.t) v(xm0.swn) v(xm0.swp) v(x1.PD) v(OK1) v(PBIAS1) v(IREF1) v(NBIAS1) v(x1.xm.nbr) v(x1.xm.t) v(x1.xm.swn) v(x1.xm.swp) v(x2.PD) v(OK2) v(PBIAS2) v(IREF2) v(NBIAS2) v(x2.xm.nbr) v(x2.xm.t) v(x2.xm.swn) v(x2.xm.swp) v(x3.PD) v(OK3) v(PBIAS3) v(IREF3) v(NBIAS3) v(x3.xm.nbr) v(x3.xm.t) v(x3.xm.swn) v(x3.xm.swp) v(x4.PD) v(OK4) v(PBIAS4) v(IREF4) v(NBIAS4) v(x4.xm.nbr) v(x4.xm.t) v(x4.xm.swn) v(x4.xm.swp)
 .endc
 .end

@@ -51,11 +51,11 @@ bs22 xdut.xgate.xrequest.qint_b 0 i = v(SET)
 bs23 0 xdut.xgate.xrun.pre_q i = v(SET)
 bs24 xdut.xgate.xrun.DbbLatch2 0 i = v(SET)
 
-* bench timer from BIAS_OK; about 0.1 ns steps once the timer nears its threshold, 20 ps from BIAS_OK
+* bench timer, 1 V/us from BIAS_OK; about 60 ps steps once the timer nears its trip, 13 ps from BIAS_OK
 btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 ctmr TMR 0 1p
 rtmr TMR 0 1e12
-bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - 0.25) / 0.05))
+bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - {0.55*vdd}) / 0.05))
 + + 0.9 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 xstep CTL goltick_steplimit
 
@@ -63,10 +63,25 @@ xstep CTL goltick_steplimit
 * gear and KLU: with the trapezoidal rule, with gear alone or with KLU alone, the run stalled at BIAS_OK's edge
 .options method=gear klu itl1=500 itl6=500
 .tran 1n 20u
+.csparam vhalf={vdd/2}
 .control
 set num_threads=1
-stop when v(tmr) > 0.17
+* run length: from 100 ns after BIAS_OK in 10 ns chunks until the ring has made 48 edges, three past the last cycle
+* the post script reads, else to 180 ns; a chunk's search that finds no 48th edge fails by design (may_fail)
+stop when v(tmr) > 0.1
 run
+let tnext = time[length(time) - 1]
+repeat 8
+  let edge_48 = 0
+  meas tran edge_48 when v(xdut.clk)=$&vhalf rise=48
+  if edge_48 > 0
+    break
+  end
+  delete all
+  let tnext = tnext + 10n
+  stop when time > $&tnext
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

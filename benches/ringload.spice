@@ -1,7 +1,6 @@
 * ringload: charge a ring node takes over a full swing, gate side and drain side apart
 * gate side on G: the next stage (starved, its output loaded like a ring node) and a dummy tap.
 * drain side on J: the driving stage's drains with their gates off, the PMOS twin and the PD clamp.
-* Prints gate_ff and drain_ff, mean of the rising and falling ramp.
 .param wpi=2.4u wni=1.2u li=0.17u
 
 * unit diodes at 50 uA

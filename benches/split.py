@@ -200,7 +200,7 @@ def main():
         for name, about in rows:
             shift = abs(period[name] - period["ideal"])
             owed = lag_shift(lag, name, period[name])
-            # a share is read only at ten floors and above the bias filters' part of it (design review F5)
+            # a share is read only at ten floors and above the bias filters' part of it
             read = "yes" if shift >= FLOOR_MARGIN * floor and shift > owed else "no"
             fh.write(f"{name},{about},{period[name] * 1e12:.4f},{shift * 1e12:.4f},{floor * 1e12:.4f},"
                      f"{owed * 1e12:.4f},{read}\n")

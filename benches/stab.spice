@@ -1,7 +1,6 @@
 * stab: phase margin and crossover of the V-to-I loop
-* The loop is broken at the op-amp's inverting input by double injection (Tian et al.): one AC run drives the
-* 0 V source VSTB, a second the 0 A source ISTB, both on the closed loop's own DC point.
-* The mirror's reference leg stands in for the mirror: a P_U diode with IREF = PBIAS.
+* loop broken at the op-amp's inverting input by double injection (Tian et al.)
+* the mirror's reference leg stands in for the mirror, a P_U diode with IREF = PBIAS
 
 .control
 set num_threads=1

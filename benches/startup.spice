@@ -34,8 +34,8 @@ cload CLK_OUT 0 200f
 * the gate cleared in the operating point, as BIAS_OK is there with PD high
 .ic v(xdut.bias_ok)=0
 
-* about 0.1 ns steps once the timer nears its threshold, 20 ps from BIAS_OK until the ring has parked again
-bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - 0.25) / 0.05))
+* about 60 ps steps once the timer nears its trip, 13 ps from BIAS_OK until the ring has parked again
+bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - {0.55*vdd}) / 0.05))
 + + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, (0.18 - v(TMR)) / 0.005)) - 0.3)
 xstep CTL goltick_steplimit
 * under 1 ns a step until the drift span; a free step there stalled the solver at the bias's start

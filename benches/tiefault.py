@@ -1,10 +1,4 @@
-"""Figures of the tiefault bench, from the waveforms that benches/tiefault.spice wrote (tiefault.dat).
-
-Forward biases are on-chip and in mV, over the whole run from the operating point on, in both copies:
-well_forward_mv (largest VDD - VNW), sub_forward_mv (largest VSUB - VSS) and forward_mv, the larger of the two.
-well_open_mv and sub_open_mv are the same for the copy whose tie is open. well_drift_mv and sub_drift_mv are the
-change of the open tie's bias, averaged over whole clock cycles, from the first to the last cycles of the run.
-"""
+"""Figures of the tiefault bench from tiefault.dat and tiefault_dc.dat."""
 import os
 import measure as m
 
@@ -38,9 +32,17 @@ def main():
 
     well = {c: [a - b for a, b in zip(d[c + "vdd" + s], d[c + "vnw" + s])] for c, s in (("a", ""), ("b", "2"))}
     sub = {c: [a - b for a, b in zip(d[c + "vsub"], d[c + "vss"])] for c in ("a", "b")}
-    well_max = max(max(well["a"]), max(well["b"]))
-    sub_max = max(max(sub["a"]), max(sub["b"]))
+    dc = m.read_wrdata(os.path.join(os.environ["SIGNOFF_DIR"], "tiefault_dc.dat"), ["avdd", "avnw", "bvsub", "bvss"])
+    if abs(dc["time"][-1] - 14) > 1e-6:
+        raise m.MeasureError(f"the dc sweep ended at vj = {dc['time'][-1]}, not at 14")
+    well_dc = dc["avdd"][-1] - dc["avnw"][-1]
+    sub_dc = dc["bvsub"][-1] - dc["bvss"][-1]
+    # the open tie's own dc level, which the run is far too short to reach, adds to its copy's run
+    well_max = max(max(well["a"]) + well_dc, max(well["b"]))
+    sub_max = max(max(sub["a"]), max(sub["b"]) + sub_dc)
 
+    m.emit("well_dc_mv", well_dc * 1e3)
+    m.emit("sub_dc_mv", sub_dc * 1e3)
     m.emit("well_open_mv", max(well["a"]) * 1e3)
     m.emit("sub_open_mv", max(sub["b"]) * 1e3)
     m.emit("well_drift_mv", cycle_mean_drift(t, well["a"], edges["aout"]) * 1e3)

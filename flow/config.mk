@@ -21,8 +21,8 @@ export POST_MACRO_PLACE_TCL = $(GATE_FLOW_ROOT)/flow/place_delay.tcl
 export TAPCELL_TCL = $(GATE_FLOW_ROOT)/flow/tapcell.tcl
 export PLACE_DENSITY = 0.30
 
-# The kit's fanout limit of 8 binds the tree too. No delay buffers balance the counter's gated branch,
-# as CLK_EN is timed against CLK at the port.
+# the kit's fanout limit of 8 binds the tree too; no delay buffers balance the counter's gated branch, as
+# CLK_EN is timed against CLK at the port
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -distance_between_buffers 60 -sink_clustering_size 8
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.02

@@ -6,8 +6,7 @@ import sys
 WIDTH = 15.36           # 32 sites
 HEIGHT = 11.34          # three rows, VSS along the bottom and VDD along the top
 RAIL = 0.22
-# The power grid stops its rails 0.44 um short of a macro, so the cell's rails reach 0.96 um past each side
-# to overlap them.
+# the grid stops its rails 0.44 um short of a macro, so the cell's rails reach past each side to overlap them
 RAIL_REACH = 0.96
 
 # A rising to Y rising, over every corner at both supplies (a deck of the cell driven by a kit buffer)

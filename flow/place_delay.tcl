@@ -1,5 +1,5 @@
 # timeout cell over rows 2 to 4, so its VSS and VDD edges lie on the rails of the rows beside it
-# The macro placer has already placed and locked it; it is moved here by hand.
+# moved by hand, as the macro placer has already placed and locked it
 set block [ord::get_db_block]
 set core [$block getCoreArea]
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]

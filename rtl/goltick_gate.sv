@@ -11,8 +11,8 @@ module goltick_gate (
 );
 
   // power-down request
-  // A PD edge of any width sets it; it clears only once PD is low and the bias has
-  // gone down, so a short pulse still takes the bias through a whole restart.
+  // a pd edge of any width sets it and it clears only with pd low and the bias down, so a short pulse still
+  // takes the bias through a whole restart
   logic request;
   goltick_gate_latch u_request (
       .set  (pd),
@@ -46,8 +46,7 @@ module goltick_gate (
   end
 
   // clock enable, changed only while CLK is low
-  // RUN clears the counter and is also CLK_EN's data, so that a stop does not
-  // wait for the counter's clear (lint waiver SYNCASYNCNET).
+  // run is also clk_en's data, so a stop need not wait for the counter's clear (lint waiver SYNCASYNCNET)
   /* verilator lint_off SYNCASYNCNET */
   always_ff @(negedge clk or negedge bias_ok) begin
     if (!bias_ok) begin
@@ -59,10 +58,9 @@ module goltick_gate (
   /* verilator lint_on SYNCASYNCNET */
 
   // sleep once the clock is shut, or after a timeout should the clock have stopped
-  // The timeout must outlast the slowest normal stop (1.5 periods at 350 MHz) at the
-  // fast corner and stay within 20 ns at the slow one. A cleared request leaves the
-  // line high for its short fall delay, so a new PD then gets SLEEP at once; that is
-  // safe, as the clear needed BIAS_OK low, which parks the ring for the bias timer's rerun.
+  // the timeout must outlast the slowest normal stop (1.5 periods at 350 MHz) at the fast corner and stay
+  // within 20 ns at the slow one; a new pd right after a clear gets sleep at once, which is safe because the
+  // clear needed bias_ok low
   logic timeout;
   goltick_gate_delay u_timeout (
       .a(request),
@@ -73,9 +71,7 @@ module goltick_gate (
 
 endmodule
 
-// The three modules below are read as black boxes by the synthesis script, which maps
-// the first two onto kit cells and leaves the delay as an instance of its own cell.
-// They stay in the gate's file because they serve it alone (lint waiver DECLFILENAME).
+// black boxes for synthesis, kept here because they serve the gate alone (lint waiver DECLFILENAME)
 /* verilator lint_off DECLFILENAME */
 
 // rising-edge flop with asynchronous set and clear (sg13g2_sdfbbp_1)
@@ -116,16 +112,14 @@ module goltick_gate_latch (
 
 endmodule
 
-// hand-written RC delay cell (goltick_gate_delay)
-// Rise and fall are its typical delays; a high pulse shorter than the rise is
-// swallowed, as the cell's ramp is refilled when A falls. Corners are checked on the
-// cell's SPICE, not here.
+// rc delay cell (goltick_gate_delay), typical delays; corners are checked on its spice
+// a high pulse shorter than the rise is swallowed, as the ramp refills when a falls
 module goltick_gate_delay (
     input  logic a,
     output wire  y
 );
 
-  // Lint keeps the rise alone (waiver RISEFALLDLY); the bench runs in Icarus.
+  // lint keeps the rise alone (waiver RISEFALLDLY), the bench runs in icarus
   /* verilator lint_off RISEFALLDLY */
   assign #(9.2, 0.9) y = a;
   /* verilator lint_on RISEFALLDLY */

@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the leaf cell goltick_gate as SPICE from its Yosys netlist.
-
-    python3 scripts/gate_netlist.py build/gate/goltick_gate.json spice/goltick_gate.spice
-
-Reads the mapped netlist that synth/goltick_gate.tcl writes (Yosys JSON) and the
-.subckt lines of the kit's standard-cell SPICE, and connects every cell instance by
-pin name in the order of the kit's .subckt line (outputs, inputs, then VDD VSS).
-Yosys's own write_spice takes the Liberty's pin order, which differs.
-
-One instance is no kit cell: the timeout, which synthesis leaves as a black box of
-type goltick_gate_delay. It is written as an instance of the project's hand-written
-subcircuit of that name (A Y VDD VSS, read from its SPICE file), its RTL pins a and y
-matched by name. Any other cell type that is not in the kit stops the script.
-
-The subcircuit's pins are fixed by the project: CLK EN PD BIAS_OK RUN CLK_EN SLEEP VDD VSS.
-The kit's cells are not included: a bench includes the kit's cell SPICE itself.
-Python 3 standard library only.
-"""
+"""Writes the leaf cell goltick_gate as SPICE from its Yosys netlist."""
 
 import argparse
 import json
@@ -77,10 +60,10 @@ def spice_name(name):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("json", help="Yosys JSON netlist of goltick_gate")
-    ap.add_argument("out", help="SPICE file to write")
-    ap.add_argument(
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("json", help="Yosys JSON netlist of goltick_gate")
+    parser.add_argument("out", help="SPICE file to write")
+    parser.add_argument(
         "--cells",
         default=os.path.join(
             os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -88,8 +71,8 @@ def main():
         ),
         help="the kit's standard-cell SPICE (default under $PDK_ROOT)",
     )
-    ap.add_argument("--delay", default=DELAY_SPICE, help="the delay cell's SPICE (default %s)" % DELAY_SPICE)
-    args = ap.parse_args()
+    parser.add_argument("--delay", default=DELAY_SPICE, help="the delay cell's SPICE (default %s)" % DELAY_SPICE)
+    args = parser.parse_args()
 
     cells = spice_cells(args.cells)
     if DELAY in cells:
@@ -100,7 +83,7 @@ def main():
     creator = design.get("creator", "Yosys").split(" (")[0]
     module = design["modules"][TOP]
 
-    # Ports: exactly the project's pins, one bit each.
+    # ports
     names = {}  # bit -> net name
     ports = module["ports"]
     if sorted(p.upper() for p in ports) != sorted(PINS):
@@ -110,7 +93,7 @@ def main():
             sys.exit("%s: port %s is not one bit" % (ME, port))
         names[info["bits"][0]] = port.upper()
 
-    # Other nets: the RTL's own names where Yosys kept them, else n<bit>.
+    # other nets
     for net, info in sorted(module["netnames"].items()):
         if info.get("hide_name"):
             continue
@@ -124,30 +107,30 @@ def main():
             sys.exit("%s: constant %r left in the netlist (hilomap?)" % (ME, bit))
         return names.setdefault(bit, "n%d" % bit)
 
-    # Instances, named after the RTL net they drive where there is one.
+    # instances, pins in the kit's .subckt order, not the liberty order that write_spice takes
     used = set()
     lines = []
     total_mos = 0
     counts = {}
-    for cname, cell in sorted(module["cells"].items()):
-        ctype = cell["type"]
-        if ctype not in cells:
-            sys.exit("%s: cell %s (%s) is neither a kit cell in %s nor %s" % (ME, cname, ctype, args.cells, DELAY))
-        conns = cell["connections"]
-        if ctype == DELAY:
-            conns = {pin.upper(): bits for pin, bits in conns.items()}
-        for pin, bits in conns.items():
-            if pin not in cells[ctype]["pins"] or len(bits) > 1:
-                sys.exit("%s: pin %s of %s (%s) does not match the subcircuit of %s" % (ME, pin, cname, ctype, ctype))
+    for cell_name, cell in sorted(module["cells"].items()):
+        cell_type = cell["type"]
+        if cell_type not in cells:
+            sys.exit("%s: cell %s (%s) is neither a kit cell in %s nor %s" % (ME, cell_name, cell_type, args.cells, DELAY))
+        connections = cell["connections"]
+        if cell_type == DELAY:
+            connections = {pin.upper(): bits for pin, bits in connections.items()}
+        for pin, bits in connections.items():
+            if pin not in cells[cell_type]["pins"] or len(bits) > 1:
+                sys.exit("%s: pin %s of %s (%s) does not match the subcircuit of %s" % (ME, pin, cell_name, cell_type, cell_type))
         label = None
-        for pin, bits in sorted(conns.items()):
+        for pin, bits in sorted(connections.items()):
             if pin in OUTPUTS and len(bits) == 1 and isinstance(bits[0], int):
                 net = names.get(bits[0])
                 if net and not re.fullmatch(r"n\d+", net):
                     label = net.lower()
                     break
         if label is None:
-            label = ctype.replace("sg13g2_", "")
+            label = cell_type.replace("sg13g2_", "")
         inst = "x" + label
         k = 1
         while inst in used:
@@ -155,18 +138,18 @@ def main():
             inst = "x%s_%d" % (label, k)
         used.add(inst)
         nodes = []
-        for pin in cells[ctype]["pins"]:
+        for pin in cells[cell_type]["pins"]:
             if pin in SUPPLIES:
                 nodes.append(pin)
-            elif pin in conns and conns[pin]:
-                nodes.append(net_of(conns[pin][0]))
+            elif pin in connections and connections[pin]:
+                nodes.append(net_of(connections[pin][0]))
             elif pin in OUTPUTS:
                 nodes.append("nc_%s_%s" % (inst[1:], pin.lower()))  # output left open
             else:
-                sys.exit("%s: input %s of %s (%s) is not connected" % (ME, pin, cname, ctype))
-        lines.append("%s %s %s" % (inst, " ".join(nodes), ctype))
-        total_mos += cells[ctype]["mos"]
-        counts[ctype] = counts.get(ctype, 0) + 1
+                sys.exit("%s: input %s of %s (%s) is not connected" % (ME, pin, cell_name, cell_type))
+        lines.append("%s %s %s" % (inst, " ".join(nodes), cell_type))
+        total_mos += cells[cell_type]["mos"]
+        counts[cell_type] = counts.get(cell_type, 0) + 1
 
     if counts.get(DELAY) != 1:
         sys.exit("%s: %d instances of %s, expected one" % (ME, counts.get(DELAY, 0), DELAY))
@@ -185,8 +168,8 @@ def main():
             % DELAY_SPICE
         )
         out.write("* %d cells, %d MOS:" % (sum(counts.values()), total_mos))
-        for ctype in sorted(counts):
-            out.write(" %s x%d" % (ctype.replace("sg13g2_", ""), counts[ctype]))
+        for cell_type in sorted(counts):
+            out.write(" %s x%d" % (cell_type.replace("sg13g2_", ""), counts[cell_type]))
         out.write("\n\n")
         out.write(".subckt %s %s\n" % (TOP, " ".join(PINS + SUPPLIES)))
         for line in lines:

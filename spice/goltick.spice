@@ -1,5 +1,5 @@
 * goltick
-* The gate's kit cells tie their wells to VDD and VSS, the one exception to the tie rule.
+* the gate's kit cells tie their wells to VDD and VSS, the one exception to the tie rule
 .subckt goltick VDD VSS VNW VSUB VREF EN PD CLK_OUT
 xvtoi VREF SLEEP PBIAS IREF VDD VSS VNW VSUB goltick_vtoi
 xmirror IREF SLEEP PBIAS NBIAS BIAS_OK VDD VSS VNW VSUB goltick_mirror

@@ -1,9 +1,7 @@
 * goltick_balance
-* The starvers leave triode for saturation when the ring starts and give a third of their channel charge to the
-* filtered PBIAS and NBIAS. Long dummies on the same gates make the opposite move on RUN, so the filters see
-* little net charge. Channel charge goes as W x L and current as W / L: a third of the starvers' W x L at
-* about a fortieth of one starver's current.
 .subckt goltick_balance PBIAS NBIAS RUN VDD VSS VNW VSUB
+* the starvers give the filtered bias channel charge as the ring starts; long dummies on the same gates, driven
+* the other way by run, take it back at about a fortieth of a starver's current
 
 * run, buffered twice
 xb1p RB RUN VDD VNW sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

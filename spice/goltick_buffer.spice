@@ -27,9 +27,8 @@ xcb VDD DB cap_cmim w=30u l=30u m=62
 xrb DB VSS VSUB rppd w=10u l=0.88u
 
 * tie clamps, one way each
-* Diode-connected, they carry nothing at zero bias and turn on only in the direction that forward-biases the
-* sources into the well or the substrate into the sources; the other direction reverse-biases every junction.
-* The source takes the shared strip, so the smaller junction faces the source net.
+* diode-connected, they carry nothing at zero bias and conduct only toward forward bias
+* source on the shared strip, so the smaller junction faces the source net
 * sized for about 1 uA at 0.4 V at ss -40 C
 xkw VNW VNW VDD VNW sg13_lv_pmos w=10u l=0.13u ng=2 ad=3.4p as=1.9p pd=21.4u ps=10.8u
 xks VSUB VSUB VSS VSUB sg13_lv_nmos w=10u l=0.13u ng=2 ad=3.4p as=1.9p pd=21.4u ps=10.8u

@@ -1,4 +1,4 @@
-* goltick_mirror: wide-swing cascoded pmos mirror, rc filters, start-up and bias_ok timer
+* goltick_mirror
 .subckt goltick_mirror IREF PD PBIAS NBIAS BIAS_OK VDD VSS VNW VSUB
 
 * local ties of the bias devices

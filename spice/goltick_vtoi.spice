@@ -19,15 +19,13 @@ xmt   TS PBIAS VDD VNWL sg13_lv_pmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.4
 * PD cut at the tail's drain, so that the tail stays an exact copy (source on VDD); its gate drive
 * is only V(TS), about 0.7 V, so it is wide: 8u keeps its drop at 11..13 mV of the tail's headroom
 xmts  CS PD TS VNWL     sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-* input pair: wide and short for a low V_SG (body on VNW) so that the tail keeps its V_DS margin
-* at ss 1.08 V (0.2 V + V_SG + tail V_DSsat). Not wider: the pair's gm sets the loop's gain above
-* the nulling zero, and a 32 um pair left 8 dB of gain margin at ff -40 C.
-* XM1 senses FB (through the probe VSTB), XM2 takes VREF through its filter.
+* input pair, wide and short for a low V_SG so the tail keeps its V_DS margin at ss 1.08 V; no wider, as a
+* 32 um pair left 8 dB of gain margin at ff -40 C
 xm1   D1 FBI CS VNWL    sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 xm2   X VREFF CS VNWL   sg13_lv_pmos w=16u l=0.5u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 * vref filter to the local vss, about 2 MHz
-* VREF comes from the board's ground, FB sits on R_SET to the chip's VSS: the ground bounce at the package
-* resonance stood between the pair's gates and rectified into I_REF while the buffer switched.
+* vref comes from the board's ground and fb sits on R_SET to the chip's vss, so the ground bounce stood between
+* the pair's gates and rectified into I_REF while the buffer switched
 xrvf  VREF VREFF VSUBL  rppd w=0.5u l=100u
 xcvf  VREFF VSS cap_cmim w=30u l=30u
 * NMOS mirror load, l=2u for gain; its V_GS sets the pair's drains about 0.3 V below the pair's sources
@@ -40,15 +38,13 @@ xm6   G X VSS VSUBL     sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u p
 * load: P_U copy, 10 uA
 xm7   G7 PBIAS VDD VNWL sg13_lv_pmos w=2.4u l=1u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 xm7s  G PD G7 VNWL      sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* Miller compensation: 1.0 pF MIM with a 9.8 kohm rppd nulling resistor (about 1/gm of XM6 and more,
-* which moves the zero into the left half plane); crossover 8..21 MHz with the pass follower in the loop
+* miller compensation, 1.0 pF mim with a 9.8 kohm nulling resistor that puts the zero in the left half plane
 xcc   X CZ cap_cmim w=26u l=26u
 xrz   CZ G VSUBL rppd w=1u l=38u
 
 * pass device and R_SET, the rsil share of I_REF (23.5 of 50 uA at tt)
-* PD cut in the pass drain: with the gate at VSS, the 32 um pass device alone leaked about 0.5 uA
-* (mostly gate-induced drain leakage) into IREF at ff 95 C; the narrow switch in series cuts it.
-* It costs 10 mV (13 mV at ss -40 C) of the pass device's V_DS, which the loop does not see.
+* pd cut in the pass drain: with its gate at vss the pass device alone leaked about 0.5 uA of gidl into IREF at
+* ff 95 C; the switch costs 10 to 13 mV of the pass device's V_DS, unseen by the loop
 xmps  IREF PD_B PDR VSUBL sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 * pass device: W/L 64 puts it in weak inversion (V_DSsat 0.10 V at ss -40 C), so that it stays
 * saturated with IREF at VDD - V_SG(P_U), about 0.37 V at ss 1.08 V, and FB at 0.2 V
@@ -57,7 +53,7 @@ xmp   PDR G FB VSUBL    sg13_lv_nmos w=32u l=0.5u ng=4 ad=6.08p as=8.48p pd=33.5
 * 0 V and 0 A, so it changes no DC or AC result
 vstb  FB FBI dc 0
 istb  VSS FB dc 0
-* R_SET: rsil at w=2u (line-width effect, design review R6), 12 segments; 8.50 kohm at tt 27 C
+* R_SET: rsil at w=2u against the line-width effect, 12 segments, 8.50 kohm at tt 27 C
 xrset FB VSS VSUBL rsil w=2u l=202.2u b=11
 
 * ptat core, two legs of 6.7 uA; its share of I_REF is 26.5 uA at tt, so the sum is flat from -40 to 95 C

@@ -154,6 +154,26 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 - **startup stalled at the bias's start at ff -40 C** ('timestep too small' at xpvdd.mid, 91 ns) once its
   parked spans could take 20 ns steps. Fix: a 150 MHz sine on a capacitor holds the step under 1 ns until the
   drift span, where it may grow to 20 ns.
+- **make test took 239 CPU-minutes and 34.3 minutes on 8 cores** (clean-clone run of 2204923, against 180 and
+  30). powerup took 9.6 and startup 6.1 minutes a run at tt (bench runs). Their step limits ran at half the
+  intended step under gear integration, which takes about 11.5 steps a period of the limiting sine where the
+  trapezoidal rule takes 6: 10 ps after BIAS_OK and 58 ps before it, with the 0.1 ns span starting at 0.25 V on
+  the timer, 1.8 us before BIAS_OK. pdpulse ran all of its 12 us at 1 ns a step, and bounce ran to 145 ns at
+  every corner, a length set by 350 MHz. Fix: the fast sine at 6.5 GHz (13 ps; at 4.5 GHz, 19 ps, startup's
+  floor read 0.163 % at tt against its limit of 0.2 %); the 0.1 ns span from 0.55 VDD on the timer, about
+  0.3 us before the trip at 0.65 VDD; powerup and bounce end in 10 ns chunks once the rings have made 48
+  edges; pdpulse holds about 1 ns only while a copy's bias starts, its timer nears the trip or its bypass
+  opens, and takes up to 10 ns elsewhere. At tt (bench runs): powerup 3.1 minutes at 1.32 V, startup 3.8,
+  pdpulse 1.7, bounce 2.0 at 1.32 V, every row met; startup's floor went from 0.040 to 0.047 % and powerup's
+  from 0.039 to 0.024 %, and pdpulse's figures moved by under 1 %.
+- **tiefault had no operating point with a tie pin open** at any corner. ngspice's transient fallback failed at
+  tt and ss 95 C and read 411 mV at ss -40 C, where the well was still charging 8 us after its power-up
+  (clean-clone run of 577baa8). Only pA of junction and clamp leakage set an open well, far under what the
+  solver resolves from a cold start. Fix: the pin's board joint is a bench conductance that opens 1 ns into
+  the run, so the operating point is the connected one. A dc sweep first takes the joint from 10 S to 0.1 pS
+  in quarter decades, each point starting from the last, and gives the open tie's own level, which the run
+  is far too short to reach; the row adds that level to the run's largest forward bias. Bench runs: 42.7 mV
+  at tt, 128.8 mV at ss 95 C (79.8 mV of it the well's dc level) and 172.0 mV at ss -40 C (137.0 mV).
 - **A period floor read as the largest deviation from the window's mean counted the bias's own drift.** The
   startup run at ff_hot read 0.345 %, over a tenth of its row, while the bypass still opened. Fix: the floor is
   the largest change from one period to the next.
@@ -243,6 +263,17 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   period still to come. Cause: VREF comes from the board's ground and FB sits on R_SET to the chip's VSS, so
   the ground bounce at the package resonance stood between the input pair's gates and rectified. Fix: VREF
   through a 2 MHz rppd and MIM filter to the local VSS: 0.6 mV and 0.30 % in a copy of the same run.
+- **bounce_lag misses at ff -40 C 1.32 V, out of reach after three attempts.** The row bounds the period shift
+  that the bias filters still owe once the bounce window ends, at the bound gm/I of 8 /V. Before the attempts,
+  the undamped ties pulled the bias: 436 ps at ff -40 C 1.32 V (clean-clone run of 76369a3). First attempt,
+  the local ties: 24.1 ps at ss -40 C 1.32 V (clean-clone run of 16acbe8). Second and third attempts, the
+  charge balance and VREF filtered to the local VSS (5c6a4cf, measured together): 5.98 ps (clean-clone run of
+  f5f973c) and 6.43 ps (577baa8), both at ff -40 C 1.32 V against 5 ps; 4.5 to 4.7 ps at ff 95 C 1.32 V and at
+  most 3 ps in the other runs. At 570 MHz, 6.43 ps is 0.46 mV of filter gap that the 2 nH copy gains over the
+  ideal one, where 5 ps allows 0.36 mV. The source is I_REF itself, which moves with the 23 mV of rail bounce
+  at 1.32 V because the bias blocks share the buffer's pins. Goltick has no pin of its own for the bias, and an
+  RC supply filter for the bias blocks alone would move the same bounce onto the starvers' V_SG, since
+  PBIAS's capacitor returns to the ring's VDD. The row stays open with its best figure, 5.98 ps.
 
 ## Layout (layout/core.py)
 
