@@ -3,6 +3,9 @@
 .include benches/package.spice
 .include benches/drive.spice
 .param lpin=2n vref=0.2
+* run length by the slowest corner at each supply and VREF, three edges past the 46th; a stop inside the run,
+* even before the period window, moved the floor by 0.6 ps at ss -40 C 1.32 V
+.param tstop={vref < 0.1 ? 145n : (vdd < 1.2 ? 135n : 125n)}
 
 * xa on package pins
 vvdd BVDD 0 {vdd}
@@ -38,28 +41,10 @@ clb BOUT 0 200f
 * 1 Gohm from every node to ground: the parked ring's floating nodes left gmin stepping singular at tt 1.08 V;
 * 1 nA a volt offsets the filtered bias by about 40 uV, the same in both copies
 .options klu itl1=500 itl6=500 rshunt=1e9
-.tran 20p 145n
-.csparam vhalf={vdd/2}
+.tran 20p {tstop}
 .control
 set num_threads=1
-* run length: in 10 ns chunks from 85 ns until both rings have made 48 edges, three past the last cycle the post
-* script reads, else to 145 ns for 350 MHz; a chunk's search that finds no 48th edge fails by design (may_fail)
-let tnext = 85n
-stop when time > $&tnext
 run
-repeat 6
-  let edge_a = 0
-  let edge_b = 0
-  meas tran edge_a when v(xa.clk)=$&vhalf rise=48
-  meas tran edge_b when v(xb.clk)=$&vhalf rise=48
-  if edge_a > 0 & edge_b > 0
-    break
-  end
-  delete all
-  let tnext = tnext + 10n
-  stop when time > $&tnext
-  resume
-end
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

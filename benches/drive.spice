@@ -11,12 +11,13 @@ rsrc SRC OUT 1k
 cpin OUT 0 2p
 .ends goltick_vref
 
-* step limit: with CTL at 1.2 V a 1 V sine of 6.5 GHz on a capacitor holds the truncation-error step near 13 ps
-* under gear integration, so a running ring is read at the step its period floor needs; with CTL at 0.3 V a
-* 1.5 GHz sine holds it near 60 ps, for a parked bias about to release the ring; with CTL low the step is free.
+* step limit: with CTL at 1.2 V a 1 V sine of ffast on a capacitor holds the truncation-error step near 13 ps at
+* 6.5 GHz and 10 ps at 8.5 GHz under gear integration, so a running ring is read at the step its period floor
+* needs; with CTL at 0.3 V a 1.5 GHz sine holds it near 60 ps, for a parked bias about to release the ring; with
+* CTL low the step is free.
 * breakpoints would do it too, but each one restarts the step small and cost five times the steps
-.subckt goltick_steplimit CTL
-bfast FAST 0 v = max(0, min(1, (v(CTL) - 0.6) / 0.6)) * sin(6.283185 * 6.5e9 * time)
+.subckt goltick_steplimit CTL ffast=6.5e9
+bfast FAST 0 v = max(0, min(1, (v(CTL) - 0.6) / 0.6)) * sin(6.283185 * {ffast} * time)
 cfast FAST 0 1p
 bslow SLOW 0 v = max(0, min(min(1, v(CTL) / 0.15), (0.6 - v(CTL)) / 0.15)) * sin(6.283185 * 1.5e9 * time)
 cslow SLOW 0 1p

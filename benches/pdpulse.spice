@@ -49,29 +49,30 @@ x2 VDD VREFB PDI2 PBIAS2 IREF2 NBIAS2 OK2 pdcopy
 x3 VDD VREFB PDI3 PBIAS3 IREF3 NBIAS3 OK3 pdcopy
 x4 VDD VREFB PDI4 PBIAS4 IREF4 NBIAS4 OK4 pdcopy
 
-* step limit: about 1 ns a step for 500 ns from each PD edge, while a copy's bias starts (its start-up latch X
-* low), while its timer nears the trip (T above 0.55 VDD, BIAS_OK low) and while its bypass opens (BIAS_OK high,
-* SWP short of VDD); the step is free up to 10 ns elsewhere. A 33 MHz sine on a capacitor sets the step through its truncation error, as a
-* breakpoint would restart the step small.
+* step limit: 0.5 to 1 ns a step for 500 ns from each PD edge, while a copy's bias starts (its start-up latch X
+* low), while its timer nears the trip (T above 0.55 VDD, BIAS_OK low) and from BIAS_OK until the bypass's slow
+* gate chain starts (DA low); the step is free up to 10 ns elsewhere. A 60 MHz sine on a capacitor sets the
+* step through its truncation error, as a breakpoint would restart the step small; at 33 MHz it grew to 1.9 ns
+* at ss 95 C 1.32 V, and the run stalled at BIAS_OK's rise.
 bbusy0 BUSY0 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(xm0.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(xm0.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK0)) / {0.1*vdd})))),
-+ min(max(0, min(1, (v(OK0) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(xm0.swp)) / 0.05))))
++ min(max(0, min(1, (v(OK0) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(xm0.da)) / {0.1*vdd}))))
 bbusy1 BUSY1 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x1.xm.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(x1.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK1)) / {0.1*vdd})))),
-+ min(max(0, min(1, (v(OK1) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(x1.xm.swp)) / 0.05))))
++ min(max(0, min(1, (v(OK1) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(x1.xm.da)) / {0.1*vdd}))))
 bbusy2 BUSY2 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x2.xm.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(x2.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK2)) / {0.1*vdd})))),
-+ min(max(0, min(1, (v(OK2) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(x2.xm.swp)) / 0.05))))
++ min(max(0, min(1, (v(OK2) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(x2.xm.da)) / {0.1*vdd}))))
 bbusy3 BUSY3 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x3.xm.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(x3.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK3)) / {0.1*vdd})))),
-+ min(max(0, min(1, (v(OK3) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(x3.xm.swp)) / 0.05))))
++ min(max(0, min(1, (v(OK3) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(x3.xm.da)) / {0.1*vdd}))))
 bbusy4 BUSY4 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x4.xm.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(x4.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK4)) / {0.1*vdd})))),
-+ min(max(0, min(1, (v(OK4) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({vdd - 0.05} - v(x4.xm.swp)) / 0.05))))
++ min(max(0, min(1, (v(OK4) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(x4.xm.da)) / {0.1*vdd}))))
 bpulses PULSES 0 v = max(min(max(0, min(1, (time - {tpd - 10n}) / 1n)), max(0, min(1, ({tpd + 500n} - time) / 1n))),
 + min(max(0, min(1, (time - {tpulse - 10n}) / 1n)), max(0, min(1, ({tpulse + 500n} - time) / 1n))))
 bctl CTL 0 v = max(max(max(max(max(v(BUSY0), v(BUSY1)), v(BUSY2)), v(BUSY3)), v(BUSY4)), v(PULSES))
-bslow SLOW 0 v = v(CTL) * sin(6.283185 * 33e6 * time)
+bslow SLOW 0 v = v(CTL) * sin(6.283185 * 60e6 * time)
 cslow SLOW 0 1p
 
 .save i(vmir0) i(vvti0) v(xm0.x) v(PD0) v(OK0) v(PBIAS0) v(IREF0) v(NBIAS0) v(xm0.nbr) v(xm0.t) v(xm0.swn) v(xm0.swp)

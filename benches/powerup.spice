@@ -55,7 +55,7 @@ bs24 xdut.xgate.xrun.DbbLatch2 0 i = v(SET)
 btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 ctmr TMR 0 1p
 rtmr TMR 0 1e12
-bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - {0.55*vdd}) / 0.05))
+bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - {0.6*vdd}) / 0.05))
 + + 0.9 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 xstep CTL goltick_steplimit
 

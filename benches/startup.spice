@@ -4,6 +4,8 @@
 .include benches/package.spice
 .include benches/drive.spice
 .param lpin=2n pdpulse=0
+* EN falls three edges past the 46th at the slowest corner of each supply (380 MHz at 1.08 V)
+.param tstop_en={vdd < 1.1 ? 0.15 : (vdd < 1.25 ? 0.125 : 0.11)}
 
 * supplies and ties on their package pins
 vvdd BVDD 0 {vdd}
@@ -13,7 +15,7 @@ xpvnw BVNW VNW 0 goltick_pin lpin={lpin}
 xpvss 0 VSS 0 goltick_pin lpin={lpin}
 xpvsub 0 VSUB 0 goltick_pin lpin={lpin}
 
-* bench timer, 1 V/us from BIAS_OK: EN falls 150 ns after it, the run ends five filter time constants later;
+* bench timer, 1 V/us from BIAS_OK: EN falls tstop_en after it, the run ends five filter time constants later;
 * every bench control is continuous, as a step inside a time step stalls the solver
 btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 + - 1m * v(TMR) * max(0, min(1, ({0.6*vdd} - v(xdut.bias_ok)) / {0.2*vdd}))
@@ -26,7 +28,7 @@ xvref VREF goltick_vref
 vpd PDI 0 pwl(0 {vdd*(1-pdpulse)} 40n {vdd*(1-pdpulse)} 40.05n {vdd} 45n {vdd} 45.05n 0)
 xpd PDI PD VDRV goltick_logic
 vens ENS 0 pwl(0 {1-pdpulse} 2n {1-pdpulse} 2.05n 1)
-ben ENI 0 v = {vdd} * v(ENS) * max(0, min(1, (0.15 - v(TMR)) / 0.005))
+ben ENI 0 v = {vdd} * v(ENS) * max(0, min(1, ({tstop_en} - v(TMR)) / 0.005))
 xen ENI EN VDRV goltick_logic
 
 xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
@@ -34,10 +36,11 @@ cload CLK_OUT 0 200f
 * the gate cleared in the operating point, as BIAS_OK is there with PD high
 .ic v(xdut.bias_ok)=0
 
-* about 60 ps steps once the timer nears its trip, 13 ps from BIAS_OK until the ring has parked again
-bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - {0.55*vdd}) / 0.05))
-+ + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, (0.18 - v(TMR)) / 0.005)) - 0.3)
-xstep CTL goltick_steplimit
+* about 60 ps steps once the timer nears its trip, 10 ps from BIAS_OK until the ring has parked again
+bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - {0.6*vdd}) / 0.05))
++ + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, ({tstop_en + 0.03} - v(TMR)) / 0.005)) - 0.3)
+* 10 ps: at 13 ps the floor read 0.231 % at ss 95 C, over its limit
+xstep CTL goltick_steplimit ffast=8.5e9
 * under 1 ns a step until the drift span; a free step there stalled the solver at the bias's start
 bcoarse COARSE 0 v = max(0, min(1, (0.17 - v(TMR)) / 0.005)) * sin(6.283185 * 150e6 * time)
 ccoarse COARSE 0 1p

@@ -47,7 +47,7 @@ clb BOUT 0 200f
 * KLU, 500 Newton steps, and 1 Tohm from every node to ground for the open tie's transient; the shunt
 * carries about 1 pA, against the nA that the junctions and clamps leak
 .options rshunt=1e12 klu itl1=500 itl6=500
-.tran 20p 100n
+.tran 20p 90n
 .control
 set num_threads=1
 set wr_singlescale

@@ -63,7 +63,8 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - A tie pin open at the board forward-biases the sources into their wells.
      - high
      - Clamps from VDD to VNW and from VSUB to VSS in goltick_buffer, off within 0.3 V.
-     - ``tiefault``: row ``tiefault_forward``.
+     - ``tiefault``: the tie's board joint opens in the run, and a dc continuation gives the open tie's own level;
+       row ``tiefault_forward``.
    * - S1
      - Sources against their separately pinned ties resonate near 2 GHz, Q 5 to 9.
      - medium

@@ -157,15 +157,21 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
 - **make test took 239 CPU-minutes and 34.3 minutes on 8 cores** (clean-clone run of 2204923, against 180 and
   30). powerup took 9.6 and startup 6.1 minutes a run at tt (bench runs). Their step limits ran at half the
   intended step under gear integration, which takes about 11.5 steps a period of the limiting sine where the
-  trapezoidal rule takes 6: 10 ps after BIAS_OK and 58 ps before it, with the 0.1 ns span starting at 0.25 V on
+  trapezoidal rule takes 6: 10 ps after BIAS_OK and 58 ps before it, with the 60 ps span starting at 0.25 V on
   the timer, 1.8 us before BIAS_OK. pdpulse ran all of its 12 us at 1 ns a step, and bounce ran to 145 ns at
-  every corner, a length set by 350 MHz. Fix: the fast sine at 6.5 GHz (13 ps; at 4.5 GHz, 19 ps, startup's
-  floor read 0.163 % at tt against its limit of 0.2 %); the 0.1 ns span from 0.55 VDD on the timer, about
-  0.3 us before the trip at 0.65 VDD; powerup and bounce end in 10 ns chunks once the rings have made 48
-  edges; pdpulse holds about 1 ns only while a copy's bias starts, its timer nears the trip or its bypass
-  opens, and takes up to 10 ns elsewhere. At tt (bench runs): powerup 3.1 minutes at 1.32 V, startup 3.8,
-  pdpulse 1.7, bounce 2.0 at 1.32 V, every row met; startup's floor went from 0.040 to 0.047 % and powerup's
-  from 0.039 to 0.024 %, and pdpulse's figures moved by under 1 %.
+  every corner, a length set by 350 MHz. First fix (1bd7aad): the fast sine at 6.5 GHz (13 ps), the slow span
+  from 0.55 VDD on the timer, powerup and bounce ended in 10 ns chunks once the rings had made 48 edges, and
+  pdpulse held about 1 ns only in its busy spans (a 33 MHz sine) and took up to 10 ns elsewhere. Its clean-clone
+  run took 174 CPU-minutes and 24.7 minutes, but three runs failed. The bounce floor read 3.21 ps at ss -40 C
+  1.32 V (limit 2 ps), as each chunk's stop fell inside the period window and restarted the step there. The
+  startup floor read 0.231 % at ss 95 C (limit 0.2 %) at 13 ps. pdpulse stalled at BIAS_OK's rise at ss 95 C
+  1.32 V, where the 33 MHz sine let the step grow to 1.9 ns. A single stop at 45 ns, before any corner reaches
+  its period window, still moved the bounce floor at ss -40 C 1.32 V from 1.59 to 2.22 ps (a copy of the run
+  without it read 1.59 ps). Fix: bounce has no stop and runs 125, 135 or 145 ns by its supply and VREF, three
+  edges past the 46th at the slowest corner of each; startup runs its ring at 10 ps (8.5 GHz) and drops EN
+  110, 125 or 150 ns after BIAS_OK by its supply; pdpulse's sine is 60 MHz (0.5 to 1 ns), and its busy span
+  after BIAS_OK ends once the bypass's slow gate chain starts; the slow span starts at 0.6 VDD, about 0.2 us
+  before the trip at 0.65 VDD; tiefault runs 90 ns, 21 output edges and 10 ns to spare at 380 MHz.
 - **tiefault had no operating point with a tie pin open** at any corner. ngspice's transient fallback failed at
   tt and ss 95 C and read 411 mV at ss -40 C, where the well was still charging 8 us after its power-up
   (clean-clone run of 577baa8). Only pA of junction and clamp leakage set an open well, far under what the
