@@ -3,8 +3,7 @@
 .include benches/package.spice
 .include benches/drive.spice
 .param lpin=2n vref=0.2
-* run length by the slowest corner at each supply and VREF, three edges past the 46th; a stop inside the run,
-* even before the period window, moved the floor by 0.6 ps at ss -40 C 1.32 V
+* run length by the slowest corner at each supply and VREF, three edges past the 46th
 .param tstop={vref < 0.1 ? 145n : (vdd < 1.2 ? 135n : 125n)}
 
 * xa on package pins
@@ -35,7 +34,21 @@ xb BVDD2 0 BVNW2 0 BREF BEN BPD BOUT goltick
 clb BOUT 0 200f
 .ic v(xa.bias_ok)=0 v(xb.bias_ok)=0
 
-.save v(AOUT) v(BOUT) v(xa.clk) v(xb.clk) v(AVDD) v(AVSS) v(AEN) v(xa.pbias) v(xa.nbias) v(xa.iref)
+* edge counter on each ring, read by the stop below: a master capacitor takes the slave's count plus one while
+* CLK is high, the slave takes the master's while CLK is low, each through 200 ps, never both at once
+bqa QA 0 v = max(0, min(1, (v(xa.clk) - {0.3*vdd}) / {0.4*vdd}))
+bma 0 MA i = 5m * (v(SA) + 1 - v(MA)) * max(0, min(1, (v(QA) - 0.8) / 0.1))
+cma MA 0 1p
+bsa 0 SA i = 5m * (v(MA) - v(SA)) * max(0, min(1, (0.2 - v(QA)) / 0.1))
+csa SA 0 1p
+bqb QB 0 v = max(0, min(1, (v(xb.clk) - {0.3*vdd}) / {0.4*vdd}))
+bmb 0 MB i = 5m * (v(SB) + 1 - v(MB)) * max(0, min(1, (v(QB) - 0.8) / 0.1))
+cmb MB 0 1p
+bsb 0 SB i = 5m * (v(MB) - v(SB)) * max(0, min(1, (0.2 - v(QB)) / 0.1))
+csb SB 0 1p
+bcnt CNT 0 v = min(v(MA), v(MB))
+
+.save v(CNT) v(AOUT) v(BOUT) v(xa.clk) v(xb.clk) v(AVDD) v(AVSS) v(AEN) v(xa.pbias) v(xa.nbias) v(xa.iref)
 + v(xa.xmirror.nbr) v(xb.pbias) v(xb.nbias) v(xb.iref) v(xb.xmirror.nbr)
 * KLU and 500 Newton steps before gmin stepping: with less the operating point failed at some corners
 * 1 Gohm from every node to ground: the parked ring's floating nodes left gmin stepping singular at tt 1.08 V;
@@ -44,6 +57,9 @@ clb BOUT 0 200f
 .tran 20p {tstop}
 .control
 set num_threads=1
+* the run ends once both rings have begun their 48th edge, three past the last cycle the post script reads, or at
+* tstop, the slowest corner's length; a stop inside the run moved the floor, this one ends it
+stop when v(cnt) > 47.5
 run
 set wr_singlescale
 set wr_vecnames

@@ -12,6 +12,8 @@ xdn IN CK 0 VSUB sg13_lv_nmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.8
 xdut IN OUT VDD 0 VNW VSUB goltick_buffer
 cload OUT 0 200f
 
+* gear: with the trapezoidal rule the run at ss 95 C took 87,000 steps and 3 million iterations (7 minutes)
+.options method=gear
 .tran 1p 8n 0 5p
 .control
 set num_threads=1

@@ -49,31 +49,34 @@ x2 VDD VREFB PDI2 PBIAS2 IREF2 NBIAS2 OK2 pdcopy
 x3 VDD VREFB PDI3 PBIAS3 IREF3 NBIAS3 OK3 pdcopy
 x4 VDD VREFB PDI4 PBIAS4 IREF4 NBIAS4 OK4 pdcopy
 
-* step limit: 0.5 to 1 ns a step for 500 ns from each PD edge, while a copy's bias starts (its start-up latch X
-* low), while its timer nears the trip (T above 0.55 VDD, BIAS_OK low) and from BIAS_OK until the bypass's slow
-* gate chain starts (DA low); the step is free up to 10 ns elsewhere. A 60 MHz sine on a capacitor sets the
-* step through its truncation error, as a breakpoint would restart the step small; at 33 MHz it grew to 1.9 ns
-* at ss 95 C 1.32 V, and the run stalled at BIAS_OK's rise.
-bbusy0 BUSY0 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(xm0.x)) / {0.1*vdd})),
-+ min(max(0, min(1, (v(xm0.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK0)) / {0.1*vdd})))),
+* step limit: 0.5 to 1 ns a step for 200 ns from each PD edge, while a copy's bias starts (its start-up latch X
+* low) and from BIAS_OK until the bypass's slow gate chain starts (DA low); 0.2 to 0.4 ns while a copy's timer
+* nears the trip (T above 0.55 VDD, BIAS_OK low); free up to 10 ns elsewhere. Sines of 60 and 150 MHz on
+* capacitors set the step through their truncation error, as a breakpoint would restart the step small; at
+* 33 MHz the step grew to 1.9 ns and at 60 MHz to 1 ns at the trip, and the run stalled at BIAS_OK's rise.
+bbusy0 BUSY0 0 v = max(max(0, min(1, ({0.5*vdd} - v(xm0.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(OK0) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(xm0.da)) / {0.1*vdd}))))
-bbusy1 BUSY1 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x1.xm.x)) / {0.1*vdd})),
-+ min(max(0, min(1, (v(x1.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK1)) / {0.1*vdd})))),
+btrip0 TRIP0 0 v = min(max(0, min(1, (v(xm0.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK0)) / {0.1*vdd})))
+bbusy1 BUSY1 0 v = max(max(0, min(1, ({0.5*vdd} - v(x1.xm.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(OK1) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(x1.xm.da)) / {0.1*vdd}))))
-bbusy2 BUSY2 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x2.xm.x)) / {0.1*vdd})),
-+ min(max(0, min(1, (v(x2.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK2)) / {0.1*vdd})))),
+btrip1 TRIP1 0 v = min(max(0, min(1, (v(x1.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK1)) / {0.1*vdd})))
+bbusy2 BUSY2 0 v = max(max(0, min(1, ({0.5*vdd} - v(x2.xm.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(OK2) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(x2.xm.da)) / {0.1*vdd}))))
-bbusy3 BUSY3 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x3.xm.x)) / {0.1*vdd})),
-+ min(max(0, min(1, (v(x3.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK3)) / {0.1*vdd})))),
+btrip2 TRIP2 0 v = min(max(0, min(1, (v(x2.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK2)) / {0.1*vdd})))
+bbusy3 BUSY3 0 v = max(max(0, min(1, ({0.5*vdd} - v(x3.xm.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(OK3) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(x3.xm.da)) / {0.1*vdd}))))
-bbusy4 BUSY4 0 v = max(max(max(0, min(1, ({0.5*vdd} - v(x4.xm.x)) / {0.1*vdd})),
-+ min(max(0, min(1, (v(x4.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK4)) / {0.1*vdd})))),
+btrip3 TRIP3 0 v = min(max(0, min(1, (v(x3.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK3)) / {0.1*vdd})))
+bbusy4 BUSY4 0 v = max(max(0, min(1, ({0.5*vdd} - v(x4.xm.x)) / {0.1*vdd})),
 + min(max(0, min(1, (v(OK4) - {0.5*vdd}) / {0.1*vdd})), max(0, min(1, ({0.5*vdd} - v(x4.xm.da)) / {0.1*vdd}))))
-bpulses PULSES 0 v = max(min(max(0, min(1, (time - {tpd - 10n}) / 1n)), max(0, min(1, ({tpd + 500n} - time) / 1n))),
-+ min(max(0, min(1, (time - {tpulse - 10n}) / 1n)), max(0, min(1, ({tpulse + 500n} - time) / 1n))))
+btrip4 TRIP4 0 v = min(max(0, min(1, (v(x4.xm.t) - {0.55*vdd}) / 0.05)), max(0, min(1, ({0.5*vdd} - v(OK4)) / {0.1*vdd})))
+bpulses PULSES 0 v = max(min(max(0, min(1, (time - {tpd - 10n}) / 1n)), max(0, min(1, ({tpd + 200n} - time) / 1n))),
++ min(max(0, min(1, (time - {tpulse - 10n}) / 1n)), max(0, min(1, ({tpulse + 200n} - time) / 1n))))
 bctl CTL 0 v = max(max(max(max(max(v(BUSY0), v(BUSY1)), v(BUSY2)), v(BUSY3)), v(BUSY4)), v(PULSES))
 bslow SLOW 0 v = v(CTL) * sin(6.283185 * 60e6 * time)
 cslow SLOW 0 1p
+bctlt CTLT 0 v = max(max(max(max(v(TRIP0), v(TRIP1)), v(TRIP2)), v(TRIP3)), v(TRIP4))
+bfast FAST 0 v = v(CTLT) * sin(6.283185 * 150e6 * time)
+cfast FAST 0 1p
 
 .save i(vmir0) i(vvti0) v(xm0.x) v(PD0) v(OK0) v(PBIAS0) v(IREF0) v(NBIAS0) v(xm0.nbr) v(xm0.t) v(xm0.swn) v(xm0.swp)
 .save v(x1.PD) v(OK1) v(PBIAS1) v(IREF1) v(NBIAS1) v(x1.xm.nbr) v(x1.xm.t) v(x1.xm.swn) v(x1.xm.swp)

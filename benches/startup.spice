@@ -4,8 +4,6 @@
 .include benches/package.spice
 .include benches/drive.spice
 .param lpin=2n pdpulse=0
-* EN falls three edges past the 46th at the slowest corner of each supply (380 MHz at 1.08 V)
-.param tstop_en={vdd < 1.1 ? 0.15 : (vdd < 1.25 ? 0.125 : 0.11)}
 
 * supplies and ties on their package pins
 vvdd BVDD 0 {vdd}
@@ -15,12 +13,27 @@ xpvnw BVNW VNW 0 goltick_pin lpin={lpin}
 xpvss 0 VSS 0 goltick_pin lpin={lpin}
 xpvsub 0 VSUB 0 goltick_pin lpin={lpin}
 
-* bench timer, 1 V/us from BIAS_OK: EN falls tstop_en after it, the run ends five filter time constants later;
-* every bench control is continuous, as a step inside a time step stalls the solver
+* bench timer, 1 V/us from BIAS_OK: the run ends five filter time constants after it; every bench control is
+* continuous, as a step inside a time step stalls the solver
 btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 + - 1m * v(TMR) * max(0, min(1, ({0.6*vdd} - v(xdut.bias_ok)) / {0.2*vdd}))
 ctmr TMR 0 1p
 rtmr TMR 0 1e12
+
+* edge counter from BIAS_OK, cleared while it is low: a master capacitor takes the slave's count plus one while
+* CLK is high, the slave takes the master's while CLK is low, each through 200 ps, never both at once; EN falls
+* at the 49th edge, three past the last cycle the post script reads, and TOFF runs 1 V/us from EN's fall
+bcq CQ 0 v = max(0, min(1, (v(xdut.clk) - {0.3*vdd}) / {0.4*vdd}))
+bcm 0 CM i = 5m * (v(CS) + 1 - v(CM)) * max(0, min(1, (v(CQ) - 0.8) / 0.1))
++ - 5m * v(CM) * max(0, min(1, ({0.6*vdd} - v(xdut.bias_ok)) / {0.2*vdd}))
+ccm CM 0 1p
+bcs 0 CS i = 5m * (v(CM) - v(CS)) * max(0, min(1, (0.2 - v(CQ)) / 0.1))
++ - 5m * v(CS) * max(0, min(1, ({0.6*vdd} - v(xdut.bias_ok)) / {0.2*vdd}))
+ccs CS 0 1p
+btoff 0 TOFF i = 1u * max(0, min(1, ({0.5*vdd} - v(EN)) / {0.1*vdd})) * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
++ - 1m * v(TOFF) * max(0, min(1, ({0.6*vdd} - v(xdut.bias_ok)) / {0.2*vdd}))
+ctoff TOFF 0 1p
+rtoff TOFF 0 1e12
 
 * inputs; PD falls at 45 ns; with pdpulse=1, EN rises at 2 ns and PD pulses from 40 ns
 vdrv VDRV 0 {vdd}
@@ -28,7 +41,7 @@ xvref VREF goltick_vref
 vpd PDI 0 pwl(0 {vdd*(1-pdpulse)} 40n {vdd*(1-pdpulse)} 40.05n {vdd} 45n {vdd} 45.05n 0)
 xpd PDI PD VDRV goltick_logic
 vens ENS 0 pwl(0 {1-pdpulse} 2n {1-pdpulse} 2.05n 1)
-ben ENI 0 v = {vdd} * v(ENS) * max(0, min(1, ({tstop_en} - v(TMR)) / 0.005))
+ben ENI 0 v = {vdd} * v(ENS) * max(0, min(1, (48.5 - v(CS)) / 0.2))
 xen ENI EN VDRV goltick_logic
 
 xdut VDD VSS VNW VSUB VREF EN PD CLK_OUT goltick
@@ -36,9 +49,9 @@ cload CLK_OUT 0 200f
 * the gate cleared in the operating point, as BIAS_OK is there with PD high
 .ic v(xdut.bias_ok)=0
 
-* about 60 ps steps once the timer nears its trip, 10 ps from BIAS_OK until the ring has parked again
-bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - {0.6*vdd}) / 0.05))
-+ + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, ({tstop_en + 0.03} - v(TMR)) / 0.005)) - 0.3)
+* about 60 ps steps once the timer nears its trip, 10 ps from BIAS_OK until 30 ns after EN's fall, the ring parked
+bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - {0.55*vdd}) / 0.05))
++ + max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd})) * (1.2 * max(0, min(1, (0.03 - v(TOFF)) / 0.005)) - 0.3)
 * 10 ps: at 13 ps the floor read 0.231 % at ss 95 C, over its limit
 xstep CTL goltick_steplimit ffast=8.5e9
 * under 1 ns a step until the drift span; a free step there stalled the solver at the bias's start

@@ -1,11 +1,9 @@
 Goltick design review
 =====================
 
-The plan and the first cut were reviewed in three rounds: the plan (R1 to R9), a second reading of the plan
-(cases S1 to S3), the first cut and the changes after it (F1 to F11), and runs outside the project's benches
-(F12, F13). Each finding is listed with its failing case, its severity, the fix or the reason for none, and the
-sign-off row or bench that shows it. Rows are judged at every corner unless the row says otherwise; the README
-names the whole sign-off run and its figures.
+Findings R1 to R9 come from the review of the plan, S1 to S3 from its second reading, F1 to F11 from the first
+cut and the changes after it, and F12 and F13 from runs outside the project's benches. Rows are judged at every
+corner unless the row says otherwise.
 
 Severity is high where the finding breaks a row of the specification or the function, medium where it breaks a
 budget of the plan or hides a figure, and low where it affects a test's reach only.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building Goltick, with its cause and its fix. Figures name the run or deck that made them.
+Figures name the run or deck that made them.
 
 ## Ring (goltick_ring)
 
@@ -167,11 +167,18 @@ Each failure met while building Goltick, with its cause and its fix. Figures nam
   startup floor read 0.231 % at ss 95 C (limit 0.2 %) at 13 ps. pdpulse stalled at BIAS_OK's rise at ss 95 C
   1.32 V, where the 33 MHz sine let the step grow to 1.9 ns. A single stop at 45 ns, before any corner reaches
   its period window, still moved the bounce floor at ss -40 C 1.32 V from 1.59 to 2.22 ps (a copy of the run
-  without it read 1.59 ps). Fix: bounce has no stop and runs 125, 135 or 145 ns by its supply and VREF, three
-  edges past the 46th at the slowest corner of each; startup runs its ring at 10 ps (8.5 GHz) and drops EN
-  110, 125 or 150 ns after BIAS_OK by its supply; pdpulse's sine is 60 MHz (0.5 to 1 ns), and its busy span
-  after BIAS_OK ends once the bypass's slow gate chain starts; the slow span starts at 0.6 VDD, about 0.2 us
-  before the trip at 0.65 VDD; tiefault runs 90 ns, 21 output edges and 10 ns to spare at 380 MHz.
+  without it read 1.59 ps). The second cut (ccaca56) ran bounce without a stop, 125 to 145 ns by supply and
+  VREF, and its clean-clone run met every row but took 194 CPU-minutes: the ff runs ended 40 ns after their
+  last cycle, and the buffer's own configuration spent 8 minutes in one run (below). Fix: bounce, startup and
+  powerup count CLK edges on a bench counter (a master capacitor takes the slave's count plus one while CLK is
+  high, the slave the master's while it is low), which loads nothing and moved no figure of bounce at ss -40 C
+  1.32 V; bounce and powerup stop at the 48th edge, startup drops EN at the 49th and leaves its 10 ps steps
+  30 ns later. pdpulse holds 0.2 to 0.4 ns while a timer nears its trip, as at 60 MHz its steps reached 1 ns
+  there and the run stalled at ss 95 C 1.08 V, and 0.5 to 1 ns in its other busy spans, the PD edges' now
+  200 ns long; tiefault runs 90 ns, 21 output edges and 10 ns to spare at 380 MHz.
+- **The buffer's edge bench took 7 minutes at ss 95 C** (87,000 steps, 28,000 rejected, 3 million Newton
+  iterations for 8 ns) with the trapezoidal rule, against a second at tt and ff. Fix: gear integration, 1658
+  steps in 0.9 s, and the same edge within 0.3 ps (93.53 ps).
 - **tiefault had no operating point with a tie pin open** at any corner. ngspice's transient fallback failed at
   tt and ss 95 C and read 411 mV at ss -40 C, where the well was still charging 8 us after its power-up
   (clean-clone run of 577baa8). Only pA of junction and clamp leakage set an open well, far under what the
