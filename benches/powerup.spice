@@ -51,27 +51,37 @@ bs22 xdut.xgate.xrequest.qint_b 0 i = v(SET)
 bs23 0 xdut.xgate.xrun.pre_q i = v(SET)
 bs24 xdut.xgate.xrun.DbbLatch2 0 i = v(SET)
 
-* edge counter: a master capacitor takes the slave's count plus one while CLK is high, the slave takes the
-* master's while CLK is low, each through 200 ps, never both at once
-bcq CQ 0 v = max(0, min(1, (v(xdut.clk) - {0.3*vdd}) / {0.4*vdd}))
-bcm 0 CM i = 5m * (v(CS) + 1 - v(CM)) * max(0, min(1, (v(CQ) - 0.8) / 0.1))
-ccm CM 0 1p
-bcs 0 CS i = 5m * (v(CM) - v(CS)) * max(0, min(1, (0.2 - v(CQ)) / 0.1))
-ccs CS 0 1p
-* about 60 ps steps once the timer nears its trip, 13 ps from BIAS_OK
+* bench timer, 1 V/us from BIAS_OK; about 60 ps steps once the timer nears its trip, 13 ps from BIAS_OK
+btmr 0 TMR i = 1u * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
+ctmr TMR 0 1p
+rtmr TMR 0 1e12
 bctl CTL 0 v = 0.3 * max(0, min(1, (v(xdut.xmirror.t) - {0.55*vdd}) / 0.05))
 + + 0.9 * max(0, min(1, (v(xdut.bias_ok) - {0.4*vdd}) / {0.2*vdd}))
 xstep CTL goltick_steplimit
 
-.save v(CS) v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(VDD) v(SET) v(xdut.xgate.xcount0.net5) v(xdut.xgate.xcount1.net5) v(xdut.xgate.xcount2.net5) v(xdut.xgate.xdone.net5) v(xdut.xgate.xclk_en.net5) v(xdut.xgate.xrequest.qint) v(xdut.xgate.xrun.pre_q)
+.save v(TMR) v(CLK_OUT) v(xdut.clk) v(xdut.bias_ok) v(VDD) v(SET) v(xdut.xgate.xcount0.net5) v(xdut.xgate.xcount1.net5) v(xdut.xgate.xcount2.net5) v(xdut.xgate.xdone.net5) v(xdut.xgate.xclk_en.net5) v(xdut.xgate.xrequest.qint) v(xdut.xgate.xrun.pre_q)
 * gear and KLU: with the trapezoidal rule, with gear alone or with KLU alone, the run stalled at BIAS_OK's edge
 .options method=gear klu itl1=500 itl6=500
 .tran 1n 20u
+.csparam vhalf={vdd/2}
 .control
 set num_threads=1
-* the run ends at the 48th edge, three past the last cycle the post script reads
-stop when v(cs) > 47.5
+* run length: from 100 ns after BIAS_OK in 10 ns chunks until the ring has made 48 edges, three past the last cycle
+* the post script reads, else to 180 ns; a chunk's search that finds no 48th edge fails by design (may_fail)
+stop when v(tmr) > 0.1
 run
+let tnext = time[length(time) - 1]
+repeat 8
+  let edge_48 = 0
+  meas tran edge_48 when v(xdut.clk)=$&vhalf rise=48
+  if edge_48 > 0
+    break
+  end
+  delete all
+  let tnext = tnext + 10n
+  stop when time > $&tnext
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

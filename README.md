@@ -83,7 +83,10 @@ Debian and Python packages it uses and checks the rest.
 
 Plain ngspice decks in benches/, with post scripts that print the figures. EN and PD reach the IP through a kit
 sg13g2_buf_1 and VREF through 1 kohm with 2 pF at the pin. Each bench that reads periods prints its numerical
-floor, the period scatter of a settled clock in the same deck, held to a tenth of its row's limit.
+floor, the period scatter of a settled clock in the same deck, held to a tenth of its row's limit. startup, powerup
+and pdpulse set their step with bench sources; bounce and startup count the ring's edges on a bench counter and
+powerup searches for its 48th edge in 10 ns chunks, so that each of their runs ends a few edges past the last
+cycle read.
 
 | Bench | What it runs |
 |---|---|
@@ -96,7 +99,7 @@ floor, the period scatter of a settled clock in the same deck, held to a tenth o
 | pdstop | PD pulses of 0.2 to 20 ns into a running clock at four phases, one IP copy each |
 | powerup | A supply ramp with PD low and the gate's flops pushed set |
 | pdn | The rails' impedance at 1 to 10 nH and the ties' isolation at 500 MHz |
-| tiefault | VNW, then VSUB, open at the board with the clock running |
+| tiefault | VNW, then VSUB, open at the board with the clock running; a dc sweep of the board joint gives the open tie's own level |
 | ringload | The gate and drain shares of a ring node's load |
 | lsweep | Command bench: separate against strapped ties with a second ideal copy as the floor; CI reads 10 nH only |
 | model | Command bench: the bias blocks, one stage and the whole circuit at the corner; the period model against transistors and the phase-noise estimate |

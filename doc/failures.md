@@ -169,11 +169,12 @@ Figures name the run or deck that made them.
   its period window, still moved the bounce floor at ss -40 C 1.32 V from 1.59 to 2.22 ps (a copy of the run
   without it read 1.59 ps). The second cut (ccaca56) ran bounce without a stop, 125 to 145 ns by supply and
   VREF, and its clean-clone run met every row but took 194 CPU-minutes: the ff runs ended 40 ns after their
-  last cycle, and the buffer's own configuration spent 8 minutes in one run (below). Fix: bounce, startup and
-  powerup count CLK edges on a bench counter (a master capacitor takes the slave's count plus one while CLK is
-  high, the slave the master's while it is low), which loads nothing and moved no figure of bounce at ss -40 C
-  1.32 V; bounce and powerup stop at the 48th edge, startup drops EN at the 49th and leaves its 10 ps steps
-  30 ns later. pdpulse holds 0.2 to 0.4 ns while a timer nears its trip, as at 60 MHz its steps reached 1 ns
+  last cycle, and the buffer's own configuration spent 8 minutes in one run (below). Fix: bounce and startup
+  count CLK edges on a bench counter (a master capacitor takes the slave's count plus one while CLK is high, the
+  slave the master's while it is low), which loads nothing and moved no figure of bounce at ss -40 C 1.32 V;
+  bounce stops at the 48th edge, startup drops EN at the 49th and leaves its 10 ps steps 30 ns later. The same
+  counter in powerup stalled its supply ramp at ss 95 C (0.74 us, clean-clone run of eddb083), so powerup keeps
+  its 10 ns chunks from 100 ns after BIAS_OK, which no floor row reads. pdpulse holds 0.2 to 0.4 ns while a timer nears its trip, as at 60 MHz its steps reached 1 ns
   there and the run stalled at ss 95 C 1.08 V, and 0.5 to 1 ns in its other busy spans, the PD edges' now
   200 ns long; tiefault runs 90 ns, 21 output edges and 10 ns to spare at 380 MHz.
 - **The buffer's edge bench took 7 minutes at ss 95 C** (87,000 steps, 28,000 rejected, 3 million Newton
