@@ -117,8 +117,10 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
    * - F7
      - The whole sign-off took 216 CPU-minutes, too long for a 2-core host.
      - medium
-     - Filter bypass until BIAS_OK; short 1.2 V wake runs; 10 nH alone of ``lsweep`` in CI.
-     - ``/usr/bin/time`` of ``make test``, in the README; pending ``cpu_budget``.
+     - Filter bypass until BIAS_OK; short 1.2 V wake runs; 10 nH alone of ``lsweep`` in CI; bench step limits
+       only where the ring runs or the bias switches, and runs that end a few edges past the last cycle read.
+     - ``/usr/bin/time`` of ``make test``, in the README: 164 CPU-minutes and 23.2 minutes in the clean-clone run
+       of 92448ed.
    * - F8
      - Gate leakage of the MOS filter capacitors through the filter resistors drifted the period by up to 2 %.
      - high
@@ -128,8 +130,9 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - The plan's CPU budget did not add up to its cuts.
      - medium
      - A budget table of runs and minutes, capped at 180 CPU-minutes; the gate's 28 delay cells replaced by one
-       RC delay cell, and startup's and lsweep's spans cut. The clean-clone run of 16acbe8 took 202 CPU-minutes
-       and 32 minutes on 8 cores: still over, pending.
+       RC delay cell, and startup's and lsweep's spans cut. The clean-clone run of 16acbe8 still took 202
+       CPU-minutes and 32 minutes on 8 cores; the step limits and run lengths of the failure notes brought the run
+       of 92448ed to 164 and 23.2.
      - ``/usr/bin/time`` of ``make test``, in the README.
    * - F10
      - No damper reaches Q 2 on the ties' mode without a path to the sources.

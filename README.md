@@ -108,12 +108,10 @@ cycle read.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 577baa8 (2026-12-25, 8 cores, empty
+The figures below come from the clean-clone run of `.ci/run` on commit 92448ed (2026-12-25, 8 cores, empty
 HOME), read from its sign-off report. Every whole-circuit row ran on the extracted ring and buffer, with the other
-blocks on their schematics. That run's pdpulse post script took the request latch settling from its operating
-point for the pulse, and at tt and ff -40 C 1.08 V its running point had fallen back to ngspice's transient
-operating point; the pdpulse figures below come from the same run's data at the other eight points, read by the
-repaired script, and from bench runs of the repaired deck at those two. ring.toml and buffer.toml signed off.
+blocks on their schematics. goltick.toml ended SIGNOFF OPEN, with bounce_lag the one open row (out of reach after
+three recorded attempts, below); ring.toml and buffer.toml signed off, and the three planted faults were caught.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -123,21 +121,21 @@ repaired script, and from bench runs of the repaired deck at those two. ring.tom
 | wake_cycle10 | at most 2 % | 0.118 % | ff_cold 1.08 V | met |
 | wake_bias_lag | at most 0.5 % | 0.301 % | ff_cold 1.32 V | met |
 | bounce_2nh | at most 20 ps | 1.35 ps | ss_cold 1.08 V | met |
-| bounce_lag | at most 5 ps | 6.43 ps | ff_cold 1.32 V | missed in one of ten runs; pending |
+| bounce_lag | at most 5 ps | 6.43 ps (best figure 5.98 ps, run of f5f973c) | ff_cold 1.32 V | missed in one of ten runs; out of reach, pending |
 | bounce_fstep | at most 20 ps | 6.70 ps | tt, VREF 0.056 V | met |
 | rail_bounce | at most 60 mV | 23.0 mV | ff_cold 1.32 V | met |
 | power_run | at most 800 uW | 584.6 uW | tt | met |
 | pd_current | at most 2 uA | 0.767 uA | ff_hot | met |
 | stab_pm | at least 60 deg | 72.7 deg | ff_hot | met |
-| startup_settle, startup_drift | at most 2 %, 0.5 % | 0.092 %, 0.486 % | ff_cold, tt | met |
+| startup_settle, startup_drift | at most 2 %, 0.5 % | 0.122 %, 0.490 % | ff_cold, tt | met |
 | stop_pulse, pd_stop_pulse | at least 90 % | 93.4 %, 95.3 % | ss_cold 1.32 V, ff_cold | met |
 | pd_out_low | at most 2 periods | 1.80 | ss_hot | met |
-| powerup rows | as in signoff/goltick.toml | 0.125 % from the tenth cycle | ff_cold | met |
-| pd_restart rows | as in signoff/goltick.toml | 2.02 us to BIAS_OK, 0.060 % | tt | met |
-| pdpulse, bias and filter rows | as in signoff/goltick.toml | BIAS_OK 1.28 to 2.98 us; rerun share at least 0.983; bypass step 13.1 uV; filter gap 0.149 mV; corner 82.6 kHz; gm/I 7.79 /V | every corner, both supplies | met |
+| powerup rows | as in signoff/goltick.toml | 0.134 % from the tenth cycle | ff_hot | met |
+| pd_restart rows | as in signoff/goltick.toml | 2.02 us to BIAS_OK, 0.065 % | tt | met |
+| pdpulse, bias and filter rows | as in signoff/goltick.toml | BIAS_OK 2.98 us at worst; rerun share at least 0.983; bypass step 13.1 uV; filter gap 0.149 mV; corner 82.6 kHz; gm/I 7.79 /V | every corner, both supplies | met |
 | pdn_rails_q, pdn_rails_f | at most 2, 360 MHz | 1.38, 323.6 MHz | ff_hot, ff_cold | met |
 | pdn_tie_isolation | at least 10 dB | 14.5 dB | ff_hot | met |
-| tiefault_forward | at most 400 mV | 411 mV (ss_cold), no operating point at tt and ss_hot | every corner | pending |
+| tiefault_forward | at most 400 mV | 176.8 mV | ff_cold | met |
 | model_period | at most 3 % | 1.07 % | ss_cold | met |
 | phase_noise_1mhz (stretch) | at most -90 dBc/Hz | -94.3 dBc/Hz, an estimate | ff_hot | met |
 | tie_gain_10nh (stretch) | at least 3 dB | not read: both disturbances within ten floors | tt | pending |
@@ -152,27 +150,28 @@ The crossed corners (`signoff run corners/crossed.toml` on 5c6a4cf's circuit, 20
 margin at least 76.8 deg, rails Q at most 1.37, 468.4 to 514.0 MHz, wake error at most 0.075 %, narrowest stop
 pulse 95.2 %.
 
-CPU time: `/usr/bin/time` of that run's `make test` reads 261 CPU-minutes and 40.1 minutes on 8 cores, against
-the budget of 180 CPU-minutes and 30 minutes (pending: cpu_budget). Each bench's minutes in that run, from each
-run's start and end (`python3 scripts/bench_times.py build/signoff/goltick`), with the runs sharing the machine:
+CPU time: `/usr/bin/time` of that run's `make test` reads 164.0 CPU-minutes (9787 s user, 53 s system) and 23.2
+minutes on 8 cores, within the budget of 180 CPU-minutes and 30 minutes. Each bench's minutes in that run, from
+each run's start and end (`python3 scripts/bench_times.py build/signoff/goltick`), with the runs sharing the
+machine:
 
 | Bench | Runs | Longest run, min | All runs, min |
 |---|---|---|---|
-| bounce | 14 | 6.1 | 56.4 |
-| gate_flow | 1 | 2.8 | 2.8 |
+| bounce | 14 | 3.9 | 31.2 |
+| gate_flow | 1 | 1.7 | 1.7 |
 | gate_tb | 1 | 0.1 | 0.1 |
-| lsweep | 1 | 6.2 | 6.2 |
-| model | 5 | 1.3 | 5.6 |
-| pd | 1 | 1.1 | 1.1 |
-| pdn | 5 | 1.3 | 5.0 |
-| pdpulse | 10 | 3.7 | 31.6 |
-| pdstop | 5 | 2.1 | 9.8 |
-| powerup | 5 | 12.6 | 52.2 |
+| lsweep | 1 | 4.8 | 4.8 |
+| model | 5 | 1.0 | 4.7 |
+| pd | 1 | 0.7 | 0.7 |
+| pdn | 5 | 1.0 | 3.6 |
+| pdpulse | 10 | 2.5 | 20.4 |
+| pdstop | 5 | 2.0 | 9.8 |
+| powerup | 5 | 4.6 | 16.1 |
 | stab | 5 | 0.0 | 0.1 |
-| startup | 6 | 9.3 | 44.1 |
-| tiefault | 5 | 4.5 | 15.6 |
-| wake | 21 | 3.9 | 56.6 |
-| all | 85 | 12.6 | 287.2 |
+| startup | 6 | 5.6 | 21.5 |
+| tiefault | 5 | 3.8 | 10.4 |
+| wake | 21 | 2.0 | 31.1 |
+| all | 85 | 5.6 | 156.1 |
 
 ## Records
 

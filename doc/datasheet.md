@@ -37,11 +37,10 @@ edge.
 ## Electrical characteristics
 
 Every row of the specification and of the project's own, from the sign-off report of the clean-clone run of
-577baa8; the pdpulse rows from that run's data at eight corner and supply points, read by the repaired post
-script, and from bench runs of the committed pdpulse deck at tt 1.08 V and ff -40 C 1.08 V, where that run's
-operating point had fallen back to ngspice's transient one (failure notes). "Extracted ring and buffer" means the
-whole circuit with those two cells from their layout and the other blocks from their schematics; "where" names
-the corner and supply of the worst figure. The two missed rows stay on the pending list.
+92448ed. "Extracted ring and buffer" means the whole circuit with those two cells from their layout and the other
+blocks from their schematics; "where" names the corner and supply of the worst figure. bounce_lag, the one missed
+row, is out of reach after three recorded attempts (doc/attempts) and stays on the pending list with its best
+figure, 5.98 ps (clean-clone run of f5f973c).
 
 | Row | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|
@@ -49,12 +48,12 @@ the corner and supply of the worst figure. The two missed rows stay on the pendi
 | freq_typ_mismatch | at least 460 and at most 540 MHz | 465.793 MHz | tt sample 7 | extracted ring and buffer | met |
 | freq_corners | at least 350 and at most 650 MHz | 379.955 MHz | ss_cold 1.08 | extracted ring and buffer | met |
 | wake_cycle10 | at most 2 % | 0.11785 % | ff_cold 1.08 | extracted ring and buffer | met |
-| bounce_2nh | at most 20 ps | 1.3548 ps | ss_cold 1.08 | extracted ring and buffer | met |
+| bounce_2nh | at most 20 ps | 1.35027 ps | ss_cold 1.08 | extracted ring and buffer | met |
 | power_run | at most 800 uW | 584.628 uW | tt | extracted ring and buffer | met |
 | pd_current | at most 2 uA | 0.7668276 uA | ff_hot | extracted ring and buffer | met |
 | model_period | at most 3 % | 1.06937 % | ss_cold | model against the whole circuit | met |
 | stab_pm | at least 60 deg | 72.6669 deg | ff_hot | V-to-I schematic | met |
-| startup_settle | at most 2 % | 0.0916286 % | ff_cold | extracted ring and buffer | met |
+| startup_settle | at most 2 % | 0.121996 % | ff_cold | extracted ring and buffer | met |
 | gate_tb_failures | at most 0 | 0 | tt | RTL | met |
 | gate_reset_unknowns | at most 0 | 0 | tt | RTL | met |
 | gate_slack | at least 0 ns | 0.0881 ns | tt | routed gate | met |
@@ -63,40 +62,40 @@ the corner and supply of the worst figure. The two missed rows stay on the pendi
 | first_out_edge | at least 9 and at most 9 edge | 9 edge | tt 1.08 | extracted ring and buffer | met |
 | wake_bias_lag | at most 0.5 % | 0.301133 % | ff_cold 1.32 | extracted ring and buffer | met |
 | rail_bounce | at most 60 mV | 22.975 mV | ff_cold 1.32 | extracted ring and buffer | met |
-| bounce_lag | at most 5 ps | 6.42562 ps | ff_cold 1.32 | extracted ring and buffer | missed |
+| bounce_lag | at most 5 ps | 6.42576 ps | ff_cold 1.32 | extracted ring and buffer | missed, out of reach |
 | pdn_rails_q | at most 2 | 1.37925 | ff_hot | extracted ring and buffer | met |
 | pdn_rails_f | at most 360 MHz | 323.594 MHz | ff_cold | extracted ring and buffer | met |
 | pdn_tie_isolation | at least 10 dB | 14.5086 dB | ff_hot | extracted ring and buffer | met |
-| tiefault_forward | at most 400 mV | 411 mV | ss_cold; no operating point at tt, ss_hot | extracted ring and buffer | missed |
+| tiefault_forward | at most 400 mV | 176.783 mV | ff_cold | extracted ring and buffer | met |
 | startup_no_early_pulse | at most 0 pulses | 0 pulses | tt | extracted ring and buffer | met |
 | wake_floor | at most 0.2 % | 0.114621 % | ss_cold 1.32 | extracted ring and buffer | met |
 | bounce_floor | at most 2 ps | 1.58873 ps | ss_cold 1.32 | extracted ring and buffer | met |
-| bounce_fstep | at most 20 ps | 6.6999 ps | tt vref=0.056 | extracted ring and buffer | met |
-| startup_floor | at most 0.2 % | 0.118749 % | ff_hot | extracted ring and buffer | met |
-| startup_drift | at most 0.5 % | 0.486124 % | tt | extracted ring and buffer | met |
+| bounce_fstep | at most 20 ps | 6.7044 ps | tt vref=0.056 | extracted ring and buffer | met |
+| startup_floor | at most 0.2 % | 0.0740077 % | ff_hot | extracted ring and buffer | met |
+| startup_drift | at most 0.5 % | 0.490079 % | tt | extracted ring and buffer | met |
 | pd_stop_pulse | at least 90 % | 95.2912 % | ff_cold | extracted ring and buffer | met |
 | pd_out_low | at most 2 periods | 1.80461 periods | ss_hot | extracted ring and buffer | met |
 | powerup_flops_set | at least 7 flops | 7 flops | tt | extracted ring and buffer | met |
 | powerup_no_early_pulse | at most 0 pulses | 0 pulses | tt | extracted ring and buffer | met |
 | powerup_first_out_edge | at least 9 and at most 9 edge | 9 edge | tt | extracted ring and buffer | met |
-| powerup_settle | at most 2 % | 0.124929 % | ff_cold | extracted ring and buffer | met |
-| pd_restart_settle | at most 2 % | 0.06015 % | tt pdpulse=1 | extracted ring and buffer | met |
+| powerup_settle | at most 2 % | 0.133526 % | ff_hot | extracted ring and buffer | met |
+| pd_restart_settle | at most 2 % | 0.0651919 % | tt pdpulse=1 | extracted ring and buffer | met |
 | pd_restart_no_early_pulse | at most 0 pulses | 0 pulses | tt pdpulse=1 | extracted ring and buffer | met |
 | pd_restart_time | at most 5 us | 2.02338 us | tt pdpulse=1 | extracted ring and buffer | met |
-| bias_op_running | at least 0.9 | 1 | ff_hot 1.08 | bias schematics, drawn ring | met |
-| pdpulse_bias_ok_fell | at least 4 pulses | 4 pulses | ff_cold 1.08 | bias schematics, drawn ring | met |
-| pdpulse_timer_reset | at most 5 mV | 0.4414 mV | ff_cold 1.32 | bias schematics, drawn ring | met |
-| pdpulse_rerun_share | at least 0.9 | 0.9826 | ss_hot 1.08 | bias schematics, drawn ring | met |
-| pdpulse_bias_ok_time | at most 5 us | 2.98 us | ss_hot 1.32 | bias schematics, drawn ring | met |
-| pdpulse_settled_at_ok | at most 0.1 mV | 0.04057 mV | ss_cold 1.08 | bias schematics, drawn ring | met |
-| pdpulse_bypass_step | at most 50 uV | 13.08 uV | ff_cold 1.08 | bias schematics, drawn ring | met |
-| filter_leak_gap | at most 0.6 mV | 0.1489 mV | ff_hot 1.32 | bias schematics, drawn ring | met |
-| filter_corner | at most 100 kHz | 82.63 kHz | ff_cold 1.32 | bias schematics, drawn ring | met |
-| bias_gmi | at most 8 /V | 7.786 /V | ss_cold 1.08 | bias schematics, drawn ring | met |
+| bias_op_running | at least 0.9 | 0.9999981 | ff_hot 1.08 | bias schematics, drawn ring | met |
+| pdpulse_bias_ok_fell | at least 4 pulses | 4 pulses | tt 1.08 | bias schematics, drawn ring | met |
+| pdpulse_timer_reset | at most 5 mV | 0.441443 mV | ff_cold 1.32 | bias schematics, drawn ring | met |
+| pdpulse_rerun_share | at least 0.9 | 0.982669 | ss_hot 1.08 | bias schematics, drawn ring | met |
+| pdpulse_bias_ok_time | at most 5 us | 2.98064 us | ss_hot 1.32 | bias schematics, drawn ring | met |
+| pdpulse_settled_at_ok | at most 0.1 mV | 0.0401055 mV | ss_cold 1.08 | bias schematics, drawn ring | met |
+| pdpulse_bypass_step | at most 50 uV | 13.0649 uV | ff_cold 1.08 | bias schematics, drawn ring | met |
+| filter_leak_gap | at most 0.6 mV | 0.148871 mV | ff_hot 1.32 | bias schematics, drawn ring | met |
+| filter_corner | at most 100 kHz | 82.62635 kHz | ff_cold 1.32 | bias schematics, drawn ring | met |
+| bias_gmi | at most 8 /V | 7.785898 /V | ss_cold 1.08 | bias schematics, drawn ring | met |
 
 ## Clock figures
 
-From the clean-clone run of 577baa8 (scripts/datasheet_figures.py), all on the extracted ring and buffer with
+From the clean-clone run of 92448ed (scripts/datasheet_figures.py), all on the extracted ring and buffer with
 2 nH package pins, except the VREF steps, read on the bounce bench's ideal-pin copy.
 
 Frequency against supply, as pushing (relative change of f over relative change of VDD from 1.08 to 1.32 V):
@@ -152,14 +151,14 @@ change from BIAS_OK to five time constants later, as period error):
 
 | Corner | PD falling to BIAS_OK, us | Drift after BIAS_OK, % |
 |---|---|---|
-| tt | 1.98 | 0.486 |
-| ss_cold | 2.48 | 0.358 |
-| ss_hot | 2.62 | 0.228 |
-| ff_cold | 1.38 | 0.427 |
-| ff_hot | 1.60 | 0.416 |
+| tt | 1.98 | 0.490 |
+| ss_cold | 2.48 | 0.359 |
+| ss_hot | 2.62 | 0.227 |
+| ff_cold | 1.38 | 0.434 |
+| ff_hot | 1.60 | 0.413 |
 
 
-After a 5 ns PD pulse the whole circuit restarts with BIAS_OK 2.02 us after PD falls and settles within 0.060 %
+After a 5 ns PD pulse the whole circuit restarts with BIAS_OK 2.02 us after PD falls and settles within 0.065 %
 (rows pd_restart_*). A PD pulse of any width from 0.2 ns is held by the gate and reruns the bias timer whole.
 
 ## Period model and jitter estimate
@@ -167,7 +166,7 @@ After a 5 ns PD pulse the whole circuit restarts with BIAS_OK 2.02 us after PD f
 The model (model/, `make model`) is T = kappa 2 N t_d with t_d = sigma C V_sw / (2 I): I from VREF over R_SET
 plus the PTAT share and the mirror, C and V_sw from a parked stage forced through its swing, sigma from one
 stage's transient at the corner, kappa fitted at tt (0.981). Against the whole circuit, clean-clone run of
-577baa8:
+92448ed:
 
 | Corner | Transistors, ps | Model, ps | Error, % | Phase noise at 1 MHz, dBc/Hz (estimate) | Bias part | Ring part | Accumulated jitter over 1 us, ps (estimate) |
 |---|---|---|---|---|---|---|---|
@@ -225,7 +224,7 @@ equations 3.1 to 3.4, run on 3417325) puts each NMOS area of the ring 6.5 to
 node of its own a few kohm away, not a common backplane. What follows from this project's figures:
 
 - The ties can be isolated from the sources at all: VSUB from VSS and VNW from VDD by at least 14.5 dB at 500 MHz
-  on the drawn buffer (row pdn_tie_isolation, clean-clone run of 577baa8; 31 dB on its schematic), where on a
+  on the drawn buffer (row pdn_tie_isolation, clean-clone run of 92448ed; 31 dB on its schematic), where on a
   heavily doped substrate the bulk would join them through a few ohms.
 - Isolated ties have a package resonance of their own, which the sources' decoupling does not damp (review F10).
   The bias devices and the ring therefore sit on local ties behind 5 kohm, so that their bodies follow their own

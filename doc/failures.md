@@ -174,7 +174,8 @@ Figures name the run or deck that made them.
   slave the master's while it is low), which loads nothing and moved no figure of bounce at ss -40 C 1.32 V;
   bounce stops at the 48th edge, startup drops EN at the 49th and leaves its 10 ps steps 30 ns later. The same
   counter in powerup stalled its supply ramp at ss 95 C (0.74 us, clean-clone run of eddb083), so powerup keeps
-  its 10 ns chunks from 100 ns after BIAS_OK, which no floor row reads. pdpulse holds 0.2 to 0.4 ns while a timer nears its trip, as at 60 MHz its steps reached 1 ns
+  its 10 ns chunks from 100 ns after BIAS_OK, which no floor row reads. The clean-clone run of 92448ed then took
+  164 CPU-minutes and 23.2 minutes, with every row met but bounce_lag. pdpulse holds 0.2 to 0.4 ns while a timer nears its trip, as at 60 MHz its steps reached 1 ns
   there and the run stalled at ss 95 C 1.08 V, and 0.5 to 1 ns in its other busy spans, the PD edges' now
   200 ns long; tiefault runs 90 ns, 21 output edges and 10 ns to spare at 380 MHz.
 - **The buffer's edge bench took 7 minutes at ss 95 C** (87,000 steps, 28,000 rejected, 3 million Newton
@@ -187,7 +188,8 @@ Figures name the run or deck that made them.
   the run, so the operating point is the connected one. A dc sweep first takes the joint from 10 S to 0.1 pS
   in quarter decades, each point starting from the last, and gives the open tie's own level, which the run
   is far too short to reach; the row adds that level to the run's largest forward bias. Bench runs: 42.7 mV
-  at tt, 128.8 mV at ss 95 C (79.8 mV of it the well's dc level) and 172.0 mV at ss -40 C (137.0 mV).
+  at tt, 128.8 mV at ss 95 C (79.8 mV of it the well's dc level) and 172.0 mV at ss -40 C (137.0 mV); in the
+  clean-clone run of 92448ed 176.8 mV at ff -40 C at worst, against 400 mV.
 - **A period floor read as the largest deviation from the window's mean counted the bias's own drift.** The
   startup run at ff_hot read 0.345 %, over a tenth of its row, while the bypass still opened. Fix: the floor is
   the largest change from one period to the next.
