@@ -146,9 +146,10 @@ The frequency at tt, 1.2 V, on the wake bench: 481.8 MHz with the extracted ring
 their schematics (bench runs of e8c74da, before the balance and the VREF filter; the schematic's MOS take the
 kit's pre_layout = 1, failure notes, Layout).
 
-The crossed corners (`signoff run corners/crossed.toml` on 5c6a4cf's circuit, 2026-12-25) signed off: phase
-margin at least 76.8 deg, rails Q at most 1.37, 468.4 to 514.0 MHz, wake error at most 0.075 %, narrowest stop
-pulse 95.2 %.
+On a clean clone of 92448ed, `make typ`, `make layout lvs pex`, `make model` (largest error 1.07 %), `make split`
+and `make lsweep` (doc/split.csv and doc/lsweep.csv rewritten unchanged) and `make corners` each ran and printed
+their results. The crossed corners (corners/crossed.toml) signed off there: phase margin at least 76.8 deg, rails
+Q at most 1.37, 468.4 to 514.0 MHz, wake error at most 0.075 %, narrowest stop pulse 95.2 %.
 
 CPU time: `/usr/bin/time` of that run's `make test` reads 164.0 CPU-minutes (9787 s user, 53 s system) and 23.2
 minutes on 8 cores, within the budget of 180 CPU-minutes and 30 minutes. Each bench's minutes in that run, from
