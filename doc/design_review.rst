@@ -2,7 +2,7 @@ Goltick design review
 =====================
 
 Findings R1 to R9 come from the review of the plan, S1 to S3 from its second reading, F1 to F11 from the first
-cut and the changes after it, F12 and F13 from runs outside the project's benches, G1 to G14 from the review of
+cut and the changes after it, F12 to F14 from runs outside the project's benches, G1 to G14 from the review of
 the finished specification, and T1 to T5 from the review of the plan for trim and lock. Rows are judged at every
 corner unless the row says otherwise.
 
@@ -163,6 +163,11 @@ budget of the plan or hides a figure, and low where it affects a test's reach on
      - medium
      - 20 ps steps while the ring runs; a coarse step only while it is parked.
      - Rows ``wake_floor``, ``bounce_floor``, ``startup_floor``; ``lsweep`` prints its own floor.
+   * - F14
+     - On a slow supply ramp BIAS_OK rises before VDD reaches 1.08 V; with EN high the first clocks run long.
+     - low
+     - Datasheet and README: hold PD high, or EN low, until the supply is up.
+     - None: documents only, no run.
    * - G1
      - The period model could not miss: sigma was set at each corner from that corner's measured stage delay, so
        the prediction returned the measurement; with sigma held at tt the block figures gave -23.5 % at ss_cold.

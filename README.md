@@ -53,6 +53,10 @@ VSS, so the gate is the one exception to the tie rule.
 | PD = 0, EN = 0 | on | parked after its last whole pulse | low |
 | PD = 0, EN = 1, BIAS_OK = 1 | on | running | the clock from the ninth rising edge of CLK |
 
+BIAS_OK's timer starts once the bias runs, which on a slow supply ramp is before VDD reaches 1.08 V. With EN high
+the clock then starts on the rising supply and holds its rows only once VDD is within range, so hold PD high, or
+EN low, until the supply is up.
+
 ## Use
 
 The project needs the sign-off tool `signoff` on PATH, which judges every row of the specification; only its last

@@ -160,6 +160,9 @@ change from BIAS_OK to five time constants later, as period error):
 | ff_cold | 1.38 | 0.434 |
 | ff_hot | 1.60 | 0.413 |
 
+BIAS_OK's timer starts once the bias runs, which on a slow supply ramp is before VDD reaches 1.08 V. With EN high
+the clock then starts on the rising supply and holds its rows only once VDD is within range, so hold PD high, or
+EN low, until the supply is up.
 
 After a 5 ns PD pulse the whole circuit restarts with BIAS_OK 2.02 us after PD falls and settles within 0.065 %
 (rows pd_restart_*). A PD pulse of any width from 0.2 ns is held by the gate and reruns the bias timer whole.
