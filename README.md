@@ -152,8 +152,9 @@ model_period, bounce_lag and bias_headroom open; ring.toml and buffer.toml signe
 | gate_slack, gate_violations | at least 0 ns, 0 | 0.088 ns (slow corner at 500 MHz), 0 | flow | met |
 
 CPU time: `/usr/bin/time` of that run's `make test` reads 205 CPU-minutes (12229 s user, 71 s system) and 29.1
-minutes on 8 cores, over the budget of 180 CPU-minutes (pending, cpu_budget). Each bench's minutes in that run
-(`python3 scripts/bench_times.py build/signoff/goltick`), with the runs sharing the machine:
+minutes on 8 cores, over the budget of 180 CPU-minutes (pending, cpu_budget). The clean-clone run of ccbf0c8, on
+the same circuits, read 241 CPU-minutes (14406 s user, 60 s system) and 33.4 minutes. Each bench's minutes in the
+run of be92866 (`python3 scripts/bench_times.py build/signoff/goltick`), with the runs sharing the machine:
 
 | Bench | Runs | Longest run, min | All runs, min |
 |---|---|---|---|
